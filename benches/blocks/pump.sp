@@ -1,0 +1,99 @@
+pump block bench
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../../cells/pump.spice
+.param vdd=3.3
+.temp 27
+
+* supply and controls
+* en rises at 50 us, after the flying caps have precharged, and falls at 75 us
+* the clock runs throughout
+vsupply supply_source 0 pwl(0 0 1u {vdd})
+rsupply supply_source supply 1
+vmeter supply supply_pump 0
+venable enable_source 0 pwl(0 0 50u 0 50.003u {vdd} 75u {vdd} 75.003u 0)
+renable enable_source en 1k
+vclock clock_source 0 pulse(0 {vdd} 0 3n 3n 97n 200n)
+rclock clock_source clk 1k
+
+xpump clk en vpump supply_pump 0 pump
+
+* estimated wire loads, mostly the bottom plates of the flying caps over substrate
+cbottom_a xpump.bottom_a 0 0.5p
+cbottom_b xpump.bottom_b 0 0.5p
+cwire vpump 0 0.5p
+
+* rail load
+* 196 uA while enabled, 16 uA of divider and bias load while disabled
+iload vpump 0 pwl(0 16u 50u 16u 50.01u 196u 75u 196u 75.01u 16u)
+
+* forced collapse towards vdd through 1 kohm from 65 us to 67 us
+vforce force 0 pwl(0 0 65u 0 65.01u 1 67u 1 67.01u 0)
+bforce vpump supply i=v(force)*(v(vpump)-v(supply))/1k
+
+* largest device voltage over every pump device node pair
+bstress stress 0 v=max(max(max(max(abs(v(xpump.top_a)-v(supply)), max(abs(v(xpump.top_b)-v(supply)),
++ abs(v(xpump.top_a)-v(xpump.top_b)))), max(abs(v(xpump.top_a)-v(xpump.rail)),
++ max(abs(v(xpump.top_b)-v(xpump.rail)), abs(v(xpump.rail)-v(xpump.limit_source))))),
++ max(max(abs(v(xpump.rail)-v(xpump.limit_gate)), max(abs(v(xpump.limit_gate)-v(xpump.limit_source)),
++ abs(v(xpump.limit_source)-v(vpump)))), max(abs(v(xpump.limit_low)-v(xpump.limit_source)),
++ max(abs(v(xpump.limit_low)-v(vpump)), abs(v(xpump.limit_gate)-v(xpump.limit_low)))))),
++ max(max(max(abs(v(xpump.rail)-v(xpump.limit_low)), max(abs(v(xpump.limit_low)-v(supply)),
++ abs(v(xpump.limit_low)-v(xpump.limit_mid)))), max(abs(v(xpump.limit_mid)-v(supply)),
++ max(abs(v(vpump)-v(supply)), abs(v(xpump.bottom_a)-v(supply))))), max(max(abs(v(xpump.bottom_a)),
++ max(abs(v(xpump.bottom_b)-v(supply)), abs(v(xpump.bottom_b)))),
++ max(abs(v(xpump.bottom_a)-v(xpump.phase_a)), max(abs(v(xpump.bottom_b)-v(xpump.phase_b)),
++ abs(v(supply)))))))
+
+.options method=gear reltol=1e-4
+.control
+save v(vpump) v(supply) v(en) v(stress) v(force) i(vmeter) v(xpump.rail) v(xpump.limit_gate) v(xpump.limit_low) v(xpump.limit_mid) v(xpump.limit_source) v(xpump.phase_a) v(xpump.phase_b) v(xpump.top_a) v(xpump.top_b) v(xpump.bottom_a) v(xpump.bottom_b) v(xpump.well)
+tran 1n 80u 0 5n
+let vdd_level = vecmax(v(supply))
+let target = 1.8*vdd_level
+
+* rail while disabled
+meas tran vpump_off avg v(vpump) from=45u to=50u
+let vpump_off_drop = vdd_level - vpump_off
+
+* rise from enable to 90% of twice vdd
+let enable_half = vdd_level/2
+meas tran rise trig v(en) val=enable_half rise=1 targ v(vpump) val=target rise=1
+let rise_us = rise*1e6
+
+* steady state over 25 clock periods
+meas tran vpump_mean avg v(vpump) from=60u to=65u
+meas tran vpump_max max v(vpump) from=60u to=65u
+meas tran vpump_min min v(vpump) from=60u to=65u
+let ripple_mv = (vpump_max - vpump_min)*1e3
+let supply_power = v(supply)*i(vmeter)
+meas tran power_in avg supply_power from=60u to=65u
+let efficiency_pct = 100*vpump_mean*196e-6/power_in
+
+* collapse and recovery
+meas tran vpump_collapsed min v(vpump) from=65u to=67.1u
+meas tran recovery trig v(force) val=0.5 fall=1 targ v(vpump) val=target rise=1 td=67u
+let recovery_us = recovery*1e6
+
+* largest device voltage by state
+meas tran stress_enable max v(stress) from=50u to=55u
+meas tran stress_steady max v(stress) from=55u to=65u
+meas tran stress_collapse max v(stress) from=65u to=75u
+meas tran stress_disable max v(stress) from=75u to=80u
+
+echo "vpump_off_v = $&vpump_off"
+echo "vpump_off_drop_v = $&vpump_off_drop"
+echo "rise_us = $&rise_us"
+echo "vpump_v = $&vpump_mean"
+echo "ripple_mv = $&ripple_mv"
+echo "efficiency_pct = $&efficiency_pct"
+echo "vpump_collapsed_v = $&vpump_collapsed"
+echo "recovery_us = $&recovery_us"
+echo "stress_enable_v = $&stress_enable"
+echo "stress_steady_v = $&stress_steady"
+echo "stress_collapse_v = $&stress_collapse"
+echo "stress_disable_v = $&stress_disable"
+.endc
+.end

@@ -1,0 +1,21 @@
+.subckt source_mirror copy src hs hsb vpump vmid vdd vss
+
+* input, self-biased cascode on VPUMP
+xbias mirror bias vss rppd w=1u l=40u b=0                       $ 10 kohm, 0.3 V at full scale
+xin_mirror input_tap mirror vpump vpump sg13_hv_pmos w=80u l=2u ng=40    $ 40 fingers of 2 um, 160 um2
+xin_cascode mirror bias input_tap vpump sg13_hv_pmos w=60u l=1u ng=4      $ short, for little gate charge at enable
+
+* stack down to the copy node
+* the diode-connected shield splits the drop with the stacked device, which otherwise sees
+* 3.7 V and adds 2% of impact-ionization current to the copy at fast
+xshield bias bias shield vss sg13_hv_nmos w=20u l=1u ng=4
+xstack shield vdd copy vss sg13_hv_nmos w=20u l=1u ng=4              $ copy node near VDD - 1.2 V at full scale
+
+* output, gain 5
+xout_mirror output_tap mirror vpump vpump sg13_hv_pmos w=400u l=2u ng=200   $ 5 x the input
+xout_cascode src cascode output_tap vpump sg13_hv_pmos w=300u l=1u ng=20
+
+* output switch, hs low is on
+xoutput_on cascode hs bias vpump sg13_hv_pmos w=2u l=0.4u ng=1
+xoutput_off cascode hsb vpump vpump sg13_hv_pmos w=2u l=0.4u ng=1
+.ends

@@ -1,0 +1,61 @@
+.include core.spice
+
+.subckt stimulator vdd vss vddl iref clk pump_en sink_en source_en ce_high ce_low we_low
++ code3 code2 code1 code0 trim3 trim2 trim1 trim0 vpump we ce
+
+* input level shifters
+xshift_clock clk clock clockb vddl vdd vss level_shifter
+xshift_pump pump_en pump_on pump_onb vddl vdd vss level_shifter
+xshift_sink sink_en sink_on sink_onb vddl vdd vss level_shifter
+xshift_source source_en source_on source_onb vddl vdd vss level_shifter
+xshift_ce_high ce_high ce_high_on ce_high_onb vddl vdd vss level_shifter
+xshift_ce_low ce_low ce_low_on ce_low_onb vddl vdd vss level_shifter_high
+xshift_we_low we_low we_low_on we_low_onb vddl vdd vss level_shifter_high
+xshift_code0 code0 c0 c0b vddl vdd vss level_shifter
+xshift_code1 code1 c1 c1b vddl vdd vss level_shifter
+xshift_code2 code2 c2 c2b vddl vdd vss level_shifter
+xshift_code3 code3 c3 c3b vddl vdd vss level_shifter
+xshift_trim0 trim0 t0 t0b vddl vdd vss level_shifter
+xshift_trim1 trim1 t1 t1b vddl vdd vss level_shifter
+xshift_trim2 trim2 t2 t2b vddl vdd vss level_shifter
+xshift_trim3 trim3 t3 t3b vddl vdd vss level_shifter
+
+* rail
+xpump clock pump_on pump_out pump_supply vss pump
+rpump_supply vdd pump_supply 0.5
+rrail pump_out vpump 0.5
+
+* amplitude
+xdac iref c0 c1 c2 c3 c0b c1b c2b c3b dac_out vdd vss dac
+
+* high-side drivers
+xdrive_ce ce_high_on ce_high_onb ce_gate ce_gateb vpump vmid vdd vss high_side_driver
+xdrive_source source_on source_onb source_gate source_gateb vpump vmid vdd vss high_side_driver
+
+* drawn core
+xcore we ce dac_out vpump vmid ce_gate source_gate source_gateb
++ sink_on sink_onb source_on source_onb ce_high_on ce_high_onb ce_low_on ce_low_onb we_low_on we_low_onb
++ pump_on t0 t1 t2 t3 t0b t1b t2b t3b vdd vss core
+
+* estimated wire loads
+cwire_clock clock vss 40f
+cwire_pump_on pump_on vss 30f
+cwire_sink sink_on vss 60f
+cwire_sinkb sink_onb vss 60f
+cwire_source source_on vss 60f
+cwire_sourceb source_onb vss 60f
+cwire_ce_high ce_high_on vss 60f
+cwire_ce_highb ce_high_onb vss 60f
+cwire_ce_low ce_low_on vss 60f
+cwire_ce_lowb ce_low_onb vss 60f
+cwire_we_low we_low_on vss 60f
+cwire_we_lowb we_low_onb vss 60f
+cwire_dac dac_out vss 80f
+cwire_ce_gate ce_gate vss 80f
+cwire_source_gate source_gate vss 60f
+cwire_source_gateb source_gateb vss 60f
+cwire_vmid vmid vss 100f
+cwire_vpump vpump vss 300f
+cwire_we we vss 150f
+cwire_ce ce vss 150f
+.ends stimulator

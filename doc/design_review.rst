@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was designed, by readers who had no part in it and who had
+only the specification and the plan. Each finding below was worked as a concrete case by hand calculation. The plan
+was changed for every serious and moderate finding, and no limit of the specification was eased. A second reading
+of the plan later added the case on the logic supply at the end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Off stacks drift. In the anodic phase at 3.6 V the CE high stack is off with its stacked gate at the follower
+       level, so its middle node settles near that gate and the upper PMOS holds 4.2 to 4.8 V (5.2 V after a pump
+       enable from VDD). The CE low and WE short stacks hold 4.0 to 4.6 V in the cathodic phase.
+     - serious
+     - Keepers tie the middle node of every stack that is commanded off to its reference while the electrode lies
+       beyond it. The follower offset applies only while a stack is commanded on.
+     - Stress bench, every static state with either electrode forced, pump on and off, at 3.6 V at the three
+       corners: largest voltage a state.
+   * - Phase edges outrun the stacked-gate selection. A switch sized for 8 mA moves CE from 0 to 7 V in a few ns
+       at ff and 85 C, so the stacked devices see 4.0 to 7 V for up to 20 ns.
+     - serious
+     - The switch devices turn on through a bounded gate drive, so CE slews at most 70 V/us, and a stack that is
+       commanded on keeps its follower gate until its electrode crosses the reference.
+     - Stress bench, unforced pulse with 5 pF on each electrode: largest voltage in the 300 ns after each phase
+       edge.
+   * - Pump start-up overstresses the cross-coupled switches. An enable from VPUMP = VDD at 3.6 V puts 6.0 V from
+       gate to diffusion on all four switches for about 500 ns, and about 6.5 V while a forced electrode collapses
+       the rail.
+     - serious
+     - Current-limited bottom-plate drivers bound each flying capacitor's charge to about 40 pC a half-cycle,
+       and the flying capacitors are 150 pF each.
+     - Stress bench (pump enable from VDD in the idle states, forced collapse in the cathodic state) and the pump
+       block bench at the three corners; pump rise time on the startup bench.
+   * - A forced WE in the cathodic phase leaves 0.07 V of margin. At slow and 3.6 V the rail sags to 5.6 V, WE peaks
+       at 6.85 V with VMID at 3.02 V, and the WE source and WE sink stacked devices hold 3.83 V before the VMID
+       tolerance is added.
+     - serious
+     - NMOS stacks take VDD as their mid reference. VMID is half of the highest of VPUMP, WE and CE, taken through
+       PMOS selectors.
+     - Stress bench, WE forced with periods of 2 us in the cathodic state at each corner.
+   * - A pulse run at slow or fast exceeds the 30-minute bench limit with a 10 MHz analog clock and three trim
+       transients.
+     - serious
+     - The 10 MHz clock stays in the digital domain of the co-simulated sequencer, and the trim needs at most one
+       pulse transient beside the corner's own (a DC bisection, then a correction by net charge over the DC step
+       charge).
+     - Pulse bench, cpu_s at each corner, recorded in the README.
+   * - CI wall time exceeds 30 minutes when a planted fault reruns a pulse transient on two cores after the other
+       checks.
+     - moderate
+     - Every planted fault is aimed at a bench without a pulse transient, and only the vectors that a figure needs
+       are saved.
+     - The full CI run, with its time recorded in the README.
+   * - With the pump off the idle short opens. Nothing holds VPUMP, so VMID falls below the NMOS threshold and short
+       stacks gated from it open at power-up and after each pulse.
+     - moderate
+     - NMOS stacked gates rest on VDD, VPUMP is held within 0.7 V of VDD while the pump is off, and the high-side
+       drivers hold their off state at that rail.
+     - Startup bench: 200 us of idle with the pump off, VPUMP and VMID at its end, stray charge up to the first
+       phase, and a second enable after a pulse.
+   * - A copy device of about 9 um2 lets one of 20 seeds fall outside the trim range of -4% to +3.5% with 93%
+       probability.
+     - moderate
+     - The copy device has at least 100 um2 of gate.
+     - Mismatch bench, 20 seeds at slow (the source-to-sink mismatch row).
+   * - The headroom budget left out the 30 uA copy branch and the charge budget counted the edge term twice.
+     - note
+     - Budgets recomputed with a 196 uA rail load and 150 pF flying capacitors, giving at least 4.8 V of compliance
+       and 0.62% (slow or fast) or 0.32% (typical) of charge mismatch.
+     - Compliance and pulse benches.
+   * - The SoC raises its 1.2 V logic supply after VDD. With VDD up and VDDL absent, both inputs of a level shifter
+       are low and each output takes an arbitrary state, so a source enable may rise with VDD and put the 3 pC
+       start-up limit into the load in 20 ns.
+     - serious
+     - Each level shifter has a defined output while VDDL is absent, with every enable off and the WE and CE shorts
+       on.
+     - Startup bench: VDDL rises 29 us after VDD has settled, and is removed again while VDD stays, with the charge
+       into the load in each case.
+
+Pump rise time, supply power, pump efficiency, the disturbance of VMID by the gate charge of the upper PMOS
+devices, the cancellation of the DAC between the phases, the trim coding, the settling of the copy branch within
+the gap, the sequencer's non-overlap and phase lengths, and power-up in either supply order were worked through
+and left as planned.

@@ -1,0 +1,60 @@
+"""The DC balance of source and sink at one code: a short transient with static pins, the rail and the working
+electrode forced by the bench, read after each phase has settled."""
+
+from pathlib import Path
+
+import decks
+import measure
+import rawfile
+import spicerun
+
+CATHODIC = (1.1e-6, 5.0e-6)
+ANODIC = (5.1e-6, 9.0e-6)
+SETTLED = 1.0e-6
+
+
+def deck(setup, code, trim, conditions):
+    """setup holds header, netlist and root; conditions are the .temp and .param lines of the trim."""
+    pins = {
+        "pump_en": [(0, 1)],
+        "we_low": [(0, 1), (1.0e-6, 0)],
+        "ce_low": [(0, 1), (1.0e-6, 0), (ANODIC[0], 1)],
+        "sink_en": [(0, 0), (CATHODIC[0], 1), (CATHODIC[1], 0)],
+        "ce_high": [(0, 0), (CATHODIC[0], 1), (CATHODIC[1], 0)],
+        "source_en": [(0, 0), (ANODIC[0], 1)],
+    }
+    cathodic_level, anodic_level = CATHODIC[0] - 0.05e-6, CATHODIC[1] + 0.05e-6
+    return "\n".join([
+        "* source and sink balance",
+        decks.head(setup["header"], setup["netlist"], setup["root"], conditions),
+        decks.supplies(),
+        decks.static_word(code, trim),
+        decks.clock(False),
+        decks.static_pins(pins),
+        "vrail rail_source 0 {2*vdd-0.25}",
+        "rrail rail_source vpump 10",
+        f"vwe we_source 0 pwl(0 0 {cathodic_level:g} 0 {CATHODIC[0]:g} {{2*vdd-0.95}} "
+        f"{CATHODIC[1]:g} {{2*vdd-0.95}} {anodic_level:g} 0.7)",
+        "rwe we_source we 100",
+        "rce ce 0 10meg",
+        decks.MACRO,
+        ".control",
+        "set filetype=binary",
+        "save i(vwe) v(we)",
+        "tran 5n 9u 0 20n",
+        "write balance.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+def currents(setup, folder, code, trim, conditions):
+    """(sink, source) currents in amperes, both positive when right."""
+    folder = Path(folder)
+    log, seconds = spicerun.run(deck(setup, code, trim, conditions), folder, "balance")
+    wave = rawfile.last(folder / "balance.raw")
+    time, current = wave["time"], wave["i(vwe)"]
+    sink = -measure.mean(time, current, CATHODIC[1] - SETTLED, CATHODIC[1])
+    source = measure.mean(time, current, ANODIC[1] - SETTLED, ANODIC[1])
+    return sink, source, seconds

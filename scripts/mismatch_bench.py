@@ -1,0 +1,50 @@
+"""Mismatch bench: for one mismatch sample, the DC trim at 27 C and 3.3 V, then the source and sink currents at full
+scale at the corner, trimmed and untrimmed."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import balance
+import measure
+import rawfile
+import spicerun
+import trim
+
+CODE = 15
+TRIM_CONDITIONS = (".temp 27", ".param vdd=3.3", ".param vddl=1.2")
+
+
+def main():
+    setup = spicerun.environment()
+    folder = Path(setup["SIGNOFF_DIR"])
+    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(Path.cwd())}
+    cpu = 0.0
+
+    def excess(code):
+        nonlocal cpu
+        sink, source, seconds = balance.currents(setup, folder / f"trim{code:+d}", CODE, code, TRIM_CONDITIONS)
+        cpu += seconds
+        return sink - source
+
+    code, _ = trim.bisect(excess)
+    results = {}
+    for name, value in (("trimmed", code), ("untrimmed", 0)):
+        sink, source, seconds = balance.currents(setup, folder / name, CODE, value, ())
+        cpu += seconds
+        results[name] = measure.mismatch_pct(sink, source)
+        print(f"i_sink_{name}_ua = {sink * 1e6:.4f}")
+        print(f"i_source_{name}_ua = {source * 1e6:.4f}")
+    print(f"trim_code = {code}")
+    print(f"mismatch_pct = {results['trimmed']:.4f}")
+    print(f"mismatch_untrimmed_pct = {results['untrimmed']:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SpiceError, measure.MeasureError, rawfile.RawError, trim.TrimError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

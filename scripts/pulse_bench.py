@@ -1,0 +1,133 @@
+"""Pulse bench: production trim at 27 C and 3.3 V at the corner's process, then one full-scale pulse of the whole
+macro with its sequencer at the corner."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import balance
+import decks
+import measure
+import rawfile
+import spicerun
+import trim
+
+CODE = 15
+PHASE = 20e-6
+NOMINAL = 150e-6 * PHASE
+TRIM_CONDITIONS = (".temp 27", ".param vdd=3.3", ".param vddl=1.2")
+START = 1.0e-6
+STOP = 56e-6
+
+
+def pulse_deck(setup, model, trim_code, conditions=()):
+    return "\n".join([
+        "* full-scale pulse",
+        decks.head(setup["header"], setup["netlist"], setup["root"], conditions),
+        decks.supplies(),
+        decks.static_word(CODE, trim_code),
+        decks.clock(True, 0.5e-6),
+        decks.sequencer(model, START),
+        decks.electrode_load(),
+        decks.MACRO,
+        ".control",
+        "set filetype=binary",
+        "save v(vdd) v(vddl) v(vpump) v(we) v(ce) i(vload) i(vsupply) i(vlogic)",
+        "save @r.xdut.rrail[i] @r.xdut.rpump_supply[i] v(seq_sink_en) v(seq_source_en) v(seq_we_low)",
+        f"tran 5n {STOP:g} 0 10n",
+        "write pulse.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+def figures(wave, vddl):
+    """Phase charges, current, power and pump efficiency of one pulse run."""
+    time = wave["time"]
+    windows = measure.phase_windows(time, wave["v(seq_sink_en)"], wave["v(seq_source_en)"], wave["v(seq_we_low)"], vddl / 2)
+    load = wave["i(vload)"]
+    q_cath, q_anod = measure.phase_charges(time, load, windows)
+    result = {
+        "q_cath_nc": q_cath * 1e9,
+        "q_anod_nc": q_anod * 1e9,
+        "charge_mismatch_pct": measure.mismatch_pct(q_cath, q_anod),
+        "charge_error_pct": max(measure.charge_error_pct(q_cath, NOMINAL), measure.charge_error_pct(q_anod, NOMINAL)),
+        "i_cath_ua": measure.middle_mean(time, load, windows["cathodic"]["enable"], 10e-6) * 1e6,
+        "i_anod_ua": -measure.middle_mean(time, load, windows["anodic"]["enable"], 10e-6) * 1e6,
+    }
+    power = -(wave["v(vdd)"] * wave["i(vsupply)"] + wave["v(vddl)"] * wave["i(vlogic)"])
+    rail = wave["v(vpump)"] * wave["@r.xdut.rrail[i]"]
+    pump = wave["v(vdd)"] * wave["@r.xdut.rpump_supply[i]"]
+    phases = {name: measure.mean(time, power, *window["enable"]) for name, window in windows.items()}
+    worse, result["supply_mw"] = measure.worst(phases)
+    result["supply_mw"] *= 1e3
+    enable = windows[worse]["enable"]
+    result["pump_eff_pct"] = 100 * measure.mean(time, rail, *enable) / measure.mean(time, pump, *enable)
+    result["vpump_min_v"] = float(min(wave["v(vpump)"][(time > enable[0]) & (time < enable[1])]))
+    return result
+
+
+def pulse(setup, folder, model, trim_code, conditions=()):
+    folder = Path(folder)
+    model_link = spicerun.link_model(folder, model)
+    log, seconds = spicerun.run(pulse_deck(setup, model_link, trim_code, conditions), folder, "pulse")
+    return rawfile.last(folder / "pulse.raw"), seconds
+
+
+def main():
+    setup = spicerun.environment()
+    root = Path.cwd()
+    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(root),
+             "folder": Path(setup["SIGNOFF_DIR"])}
+    model = root / "build" / "sequencer_cosim.vvp"
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    cpu = 0.0
+
+    # dc trim at 27 C and 3.3 V
+    steps = {}
+
+    def excess(code):
+        nonlocal cpu
+        sink, source, seconds = balance.currents(setup, setup["folder"] / f"trim{code:+d}", CODE, code, TRIM_CONDITIONS)
+        cpu += seconds
+        steps[code] = (sink, source)
+        return sink - source
+
+    dc_code, _ = trim.bisect(excess)
+    neighbour = dc_code + 1 if dc_code < trim.HIGH else dc_code - 1
+    if neighbour not in steps:
+        excess(neighbour)
+    step_charge = abs(steps[neighbour][0] - steps[dc_code][0]) * PHASE
+
+    # charge-based correction
+    wave, seconds = pulse(setup, setup["folder"] / "trim_pulse", model, dc_code, TRIM_CONDITIONS)
+    cpu += seconds
+    trimmed = figures(wave, 1.2)
+    net = (trimmed["q_cath_nc"] - trimmed["q_anod_nc"]) * 1e-9
+    final = trim.corrected(dc_code, net, step_charge)
+
+    typical = abs(corner_temp - 27) < 1e-6 and abs(corner_vdd - 3.3) < 1e-6 and abs(vddl - 1.2) < 1e-6
+    if not (typical and final == dc_code):
+        wave, seconds = pulse(setup, setup["folder"] / "pulse", model, final)
+        cpu += seconds
+    result = figures(wave, vddl)
+
+    print(f"trim_dc_code = {dc_code}")
+    print(f"trim_step_pc = {step_charge * 1e12:.4f}")
+    print(f"trim_net_pc = {net * 1e12:.4f}")
+    print(f"trim_code = {final}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SpiceError, measure.MeasureError, rawfile.RawError, trim.TrimError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

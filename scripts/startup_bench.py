@@ -1,0 +1,60 @@
+"""Startup bench: power-up with the logic supply late, a long idle with the pump off, two enables, and the loss of
+the logic supply, run from the deck benches/startup.sp."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure
+import rawfile
+import spicerun
+
+IDLE_END = 259e-6
+LOGIC_LOSS = (395e-6, 440e-6)
+
+
+def deck(root, setup, model):
+    text = (Path(root) / "benches" / "startup.sp").read_text()
+    include = ".include ../cells/stimulator.spice"
+    if include not in text or "$ROOT/build/sequencer_cosim.vvp" not in text:
+        raise spicerun.SpiceError("benches/startup.sp lacks its include of the macro or its sequencer model")
+    lines = f'.include "{setup["SIGNOFF_HEADER"]}"\n.include "{setup["SIGNOFF_NETLIST"]}"\n.include "{root}/cells/stimulator.spice"'
+    return text.replace(include, lines).replace("$ROOT/build/sequencer_cosim.vvp", model)
+
+
+def figures(wave, vdd, vddl):
+    time, level = wave["time"], vddl / 2
+    rail = 0.9 * 2 * vdd
+    enable = measure.first_crossing(time, wave["v(seq_pump_en)"], level, "rise")
+    first_phase = measure.first_crossing(time, wave["v(seq_sink_en)"], level, "rise", enable)
+    second = measure.first_crossing(time, wave["v(seq_pump_en)"], level, "rise", first_phase)
+    return {
+        "pump_rise_us": (measure.first_crossing(time, wave["v(vpump)"], rail, "rise", enable) - enable) * 1e6,
+        "pump_rise_second_us": (measure.first_crossing(time, wave["v(vpump)"], rail, "rise", second) - second) * 1e6,
+        "stray_charge_pc": abs(measure.integrate(time, wave["i(vload)"], time[0], first_phase)) * 1e12,
+        "logic_loss_charge_pc": abs(measure.integrate(time, wave["i(vload)"], *LOGIC_LOSS)) * 1e12,
+        "vpump_idle_v": float(measure.mean(time, wave["v(vpump)"], IDLE_END - 0.5e-6, IDLE_END)),
+        "vmid_idle_v": float(measure.mean(time, wave["v(xdut.vmid)"], IDLE_END - 0.5e-6, IDLE_END)),
+    }
+
+
+def main():
+    setup = spicerun.environment()
+    root = Path.cwd()
+    folder = Path(setup["SIGNOFF_DIR"])
+    model = spicerun.link_model(folder, root / "build" / "sequencer_cosim.vvp")
+    log, seconds = spicerun.run(deck(root, setup, model), folder, "startup")
+    result = figures(rawfile.last(folder / "startup.raw"), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"]))
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SpiceError, measure.MeasureError, rawfile.RawError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

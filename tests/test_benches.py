@@ -1,0 +1,151 @@
+import numpy as np
+import pytest
+
+import compliance_post
+import pulse_bench
+import stress_bench
+
+
+def pulse_wave(cathodic=150e-6, anodic=150e-6):
+    time = np.arange(0, 56e-6, 5e-9)
+    sink = np.where((time > 9e-6) & (time < 29e-6), 1.2, 0.0)
+    source = np.where((time > 34e-6) & (time < 54e-6), 1.2, 0.0)
+    short = np.where((time < 8.9e-6) | (time > 54.1e-6), 1.2, 0.0)
+    load = cathodic * (sink > 0) - anodic * (source > 0)
+    supply_current = np.where(sink > 0, -0.6e-3, np.where(source > 0, -0.9e-3, -0.1e-3))
+    return {
+        "time": time,
+        "v(seq_sink_en)": sink,
+        "v(seq_source_en)": source,
+        "v(seq_we_low)": short,
+        "i(vload)": load,
+        "v(vdd)": np.full_like(time, 3.3),
+        "i(vsupply)": supply_current,
+        "v(vddl)": np.full_like(time, 1.2),
+        "i(vlogic)": np.zeros_like(time),
+        "v(vpump)": np.full_like(time, 6.0),
+        "@r.xdut.rrail[i]": np.full_like(time, 0.2e-3),
+        "@r.xdut.rpump_supply[i]": np.full_like(time, 0.5e-3),
+    }
+
+
+def test_pulse_figures_of_a_known_pulse():
+    result = pulse_bench.figures(pulse_wave(), 1.2)
+    assert result["q_cath_nc"] == pytest.approx(3.0, rel=1e-3)
+    assert result["q_anod_nc"] == pytest.approx(3.0, rel=1e-3)
+    assert result["i_cath_ua"] == pytest.approx(150, rel=1e-3)
+    assert result["charge_error_pct"] < 0.2
+    assert result["supply_mw"] == pytest.approx(0.9e-3 * 3.3 * 1e3, rel=1e-2)
+    assert result["pump_eff_pct"] == pytest.approx(100 * 6.0 * 0.2 / (3.3 * 0.5), rel=1e-3)
+
+
+def test_pulse_figures_pick_the_worse_phase_in_both_orders():
+    wave = pulse_wave()
+    wave["i(vsupply)"] = np.where(wave["v(seq_sink_en)"] > 0, -0.9e-3, np.where(wave["v(seq_source_en)"] > 0, -0.6e-3, 0))
+    assert pulse_bench.figures(wave, 1.2)["supply_mw"] == pytest.approx(0.9e-3 * 3.3 * 1e3, rel=1e-2)
+
+
+def test_pulse_figures_of_a_half_phase():
+    result = pulse_bench.figures(pulse_wave(150e-6, 75e-6), 1.2)
+    assert result["charge_error_pct"] == pytest.approx(50, rel=1e-2)
+    assert result["charge_mismatch_pct"] == pytest.approx(50, rel=1e-2)
+
+
+def test_pulse_figures_of_a_swapped_direction():
+    wave = pulse_wave()
+    wave["i(vload)"] = -wave["i(vload)"]
+    assert pulse_bench.figures(wave, 1.2)["charge_error_pct"] > 100
+
+
+def test_pulse_figures_need_every_vector():
+    wave = pulse_wave()
+    del wave["i(vload)"]
+    with pytest.raises(KeyError):
+        pulse_bench.figures(wave, 1.2)
+
+
+def compliance_wave(knee_cathodic, knee_anodic):
+    time = np.arange(0, 117e-6, 10e-9)
+    ramp = np.interp(time, [0, 10e-6, 60e-6, 62e-6, 63e-6, 66e-6, 116e-6, 117e-6], [0, 0, 6.6, 6.6, 0, 0, -6.6, -6.6])
+    pair = 0.6 + np.abs(ramp)
+    knee = np.where(time < 63e-6, knee_cathodic, knee_anodic)
+    size = np.where(pair < knee, 150e-6, np.maximum(0, 150e-6 * (1 - (pair - knee))))
+    cathodic = time < 63e-6
+    return {
+        "time": time,
+        "i(vload)": np.where(cathodic, size, -size),
+        "v(ce)": np.where(cathodic, 6.6, 0.0),
+        "v(we)": np.where(cathodic, 6.6 - pair, pair),
+    }
+
+
+def test_compliance_of_known_knees_in_both_phases():
+    result = compliance_post.figures(compliance_wave(5.0, 4.0))
+    assert 4.95 <= result["cathodic_v"] < 5.05
+    assert 3.95 <= result["anodic_v"] < 4.05
+    result = compliance_post.figures(compliance_wave(4.0, 5.0))
+    assert 3.95 <= result["cathodic_v"] < 4.05
+    assert 4.95 <= result["anodic_v"] < 5.05
+
+
+def test_stress_schedule_keeps_opposite_enables_apart():
+    windows, levels, stop = stress_bench.schedule()
+    assert list(windows) == [name for name, *_ in stress_bench.STATES]
+    assert stop == pytest.approx(sum(length for _, length, _ in stress_bench.STATES) * 1e-6)
+    start = windows["cathodic"][0]
+    assert (start, 0) in levels["we_low"]
+    assert (start + stress_bench.BREAK, 1) in levels["sink_en"]
+
+
+def test_stress_forcing_reaches_twice_the_supply_in_every_state():
+    windows, _, _ = stress_bench.schedule()
+    text = stress_bench.forcing(windows, 3.6)
+    numbers = [float(word) for word in text[4:-1].split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    assert max(levels) == pytest.approx(7.2)
+    assert all(b >= a for a, b in zip(times, times[1:]))
+    for start, stop in windows.values():
+        assert any(start <= moment <= stop and level == pytest.approx(7.2) for moment, level in zip(times, levels))
+
+
+def startup_wave(rise_us=0.8):
+    time = np.linspace(0, 440e-6, 8801)
+    pump = np.where(((time > 260.1e-6) & (time < 313.3e-6)) | ((time > 330.1e-6) & (time < 383.3e-6)), 1.2, 0.0)
+    sink = np.where((time > 268.2e-6) & (time < 288.2e-6), 1.2, 0.0)
+    rail = np.full_like(time, 2.7)
+    for start in (260.1e-6, 330.1e-6):
+        inside = time >= start
+        rail[inside] = np.minimum(6.6, 2.7 + (time[inside] - start) / (rise_us * 1e-6) * (0.9 * 6.6 - 2.7))
+    load = np.where((time > 100e-6) & (time < 101e-6), 2e-6, 0.0)
+    return {"time": time, "v(seq_pump_en)": pump, "v(seq_sink_en)": sink, "v(vpump)": rail, "i(vload)": load,
+            "v(xdut.vmid)": rail / 2}
+
+
+def test_startup_figures_of_a_known_power_up():
+    import startup_bench
+
+    result = startup_bench.figures(startup_wave(0.8), 3.3, 1.2)
+    assert result["pump_rise_us"] == pytest.approx(0.8, abs=0.06)
+    assert result["pump_rise_second_us"] == pytest.approx(0.8, abs=0.06)
+    assert result["stray_charge_pc"] == pytest.approx(2.0, rel=0.05)
+    assert result["vpump_idle_v"] == pytest.approx(2.7)
+    assert startup_bench.figures(startup_wave(1.6), 3.3, 1.2)["pump_rise_us"] == pytest.approx(1.6, abs=0.06)
+
+
+def test_startup_figures_need_a_rail_that_rises():
+    import measure
+    import startup_bench
+
+    wave = startup_wave()
+    wave["v(vpump)"] = np.full_like(wave["time"], 3.0)
+    with pytest.raises(measure.MeasureError):
+        startup_bench.figures(wave, 3.3, 1.2)
+
+
+def test_shim_step_back_is_the_only_error_let_through():
+    import spicerun
+
+    log = "Error: time reversal (1.05e-06->1.04e-06) in Icarus Shim VPI!\nall fine\n"
+    assert spicerun.failures(log) == []
+    assert spicerun.failures(log + "Error: no such vector v(x)\n") == ["Error: no such vector v(x)"]
+    assert spicerun.failures("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")

@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+import netlist
+import stress
+
+CELLS = """
+.subckt pair a b c vdd vss
+xn a b c vss sg13_hv_nmos w=1u l=0.5u
+xp a b inner vdd sg13_hv_pmos w=1u l=0.5u
++ ng=2
+.ends pair
+.subckt top x y z vdd
+xone x y z vdd 0 pair
+xtwo z y x vdd gnd pair
+ccap x 0 1p
+.ends top
+"""
+
+
+def test_flattening_names_every_node():
+    devices = netlist.devices([CELLS], "xdut n1 n2 n3 supply top")
+    found = {device.path: device for device in devices}
+    assert set(found) == {"xdut.xone.xn", "xdut.xone.xp", "xdut.xtwo.xn", "xdut.xtwo.xp"}
+    assert found["xdut.xone.xn"] == netlist.Device("xdut.xone.xn", "n", "n1", "n2", "n3", "0")
+    assert found["xdut.xtwo.xp"].source == "xdut.xtwo.inner"
+    assert found["xdut.xtwo.xp"].bulk == "supply"
+
+
+def test_wrong_port_count_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices([CELLS], "xdut n1 n2 supply top")
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices([".subckt top a\nxn a a a sg13_hv_nmos\n"], "xdut n1 top")
+
+
+def test_pmos_well_counts_and_nmos_substrate_does_not():
+    nmos = netlist.Device("m1", "n", "d", "g", "s", "0")
+    pmos = netlist.Device("m2", "p", "d", "g", "s", "w")
+    assert [pair for pair, *_ in netlist.voltages(nmos)] == ["vgs", "vgd", "vds"]
+    assert [pair for pair, *_ in netlist.voltages(pmos)] == ["vgs", "vgd", "vds", "vdb", "vsb"]
+
+
+def wave():
+    time = np.linspace(0, 2e-6, 201)
+    return {
+        "time": time,
+        "v(d)": np.where(time < 1e-6, 3.0, 5.0),
+        "v(g)": np.full_like(time, 1.0),
+        "v(s)": np.zeros_like(time),
+        "v(w)": np.where(time < 1e-6, 7.0, 4.5),
+    }
+
+
+def test_scan_finds_the_largest_pair_in_each_window():
+    devices = [netlist.Device("m1", "n", "d", "g", "s", "0"), netlist.Device("m2", "p", "s", "g", "s", "w")]
+    found = stress.scan(wave(), devices, {"early": (0, 0.9e-6), "late": (1.1e-6, 2e-6)})
+    assert found["early"] == (pytest.approx(7.0), "m2", "vdb")
+    assert found["late"] == (pytest.approx(5.0), "m1", "vds")
+
+
+def test_scan_in_the_other_device_order():
+    devices = [netlist.Device("m2", "p", "s", "g", "s", "w"), netlist.Device("m1", "n", "d", "g", "s", "0")]
+    found = stress.scan(wave(), devices, {"late": (1.1e-6, 2e-6)})
+    assert found["late"] == (pytest.approx(5.0), "m1", "vds")
+
+
+def test_scan_of_a_missing_node_fails():
+    devices = [netlist.Device("m1", "n", "d", "g", "gone", "0")]
+    with pytest.raises(stress.StressError):
+        stress.scan(wave(), devices, {"all": (0, 2e-6)})
+    with pytest.raises(stress.StressError):
+        stress.scan(wave(), [netlist.Device("m1", "n", "d", "g", "s", "0")], {"none": (3e-6, 4e-6)})

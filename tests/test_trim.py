@@ -1,0 +1,56 @@
+import pytest
+
+import decks
+import trim
+
+
+def test_bisection_finds_the_nearest_code():
+    calls = []
+
+    def excess(code):
+        calls.append(code)
+        return code - 2.3
+
+    code, seen = trim.bisect(excess)
+    assert code == 2
+    assert len(calls) <= 6
+    code, _ = trim.bisect(lambda code: code - 2.7)
+    assert code == 3
+
+
+def test_bisection_stops_at_the_ends():
+    assert trim.bisect(lambda code: code + 11)[0] == -8
+    assert trim.bisect(lambda code: code - 11)[0] == 7
+
+
+def test_bisection_refuses_a_reversed_trim():
+    with pytest.raises(trim.TrimError):
+        trim.bisect(lambda code: 0.3 - code)
+
+
+def test_correction_by_net_charge():
+    assert trim.corrected(3, 30e-12, 15e-12) == 1
+    assert trim.corrected(3, -30e-12, 15e-12) == 5
+    assert trim.corrected(3, 5e-12, 15e-12) == 3
+    assert trim.corrected(6, -60e-12, 15e-12) == 7
+    assert trim.corrected(-7, 60e-12, 15e-12) == -8
+    with pytest.raises(trim.TrimError):
+        trim.corrected(3, 1e-12, 0)
+
+
+def test_trim_bits_in_twos_complement():
+    assert decks.trim_bits(0) == [0, 0, 0, 0]
+    assert decks.trim_bits(-1) == [1, 1, 1, 1]
+    assert decks.trim_bits(-8) == [0, 0, 0, 1]
+    assert decks.trim_bits(7) == [1, 1, 1, 0]
+    assert decks.trim_bits(1) == [1, 0, 0, 0]
+    with pytest.raises(ValueError):
+        decks.trim_bits(8)
+    with pytest.raises(ValueError):
+        decks.code_bits(16)
+
+
+def test_static_pins_hold_each_level_until_its_edge():
+    text = decks.static_pins({pin: [(0, 0), (1e-6, 1)] if pin == "sink_en" else [(0, 1)] for pin in decks.PINS})
+    assert "vsink_en seq_sink_en 0 pwl(0 {0*vddl} 1e-06 {0*vddl} 1.003e-06 {1*vddl})" in text
+    assert "vwe_low seq_we_low 0 pwl(0 {1*vddl})" in text
