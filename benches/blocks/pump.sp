@@ -33,23 +33,25 @@ iload vpump 0 pwl(0 16u 50u 16u 50.01u 196u 75u 196u 75.01u 16u)
 vforce force 0 pwl(0 0 65u 0 65.01u 1 67u 1 67.01u 0)
 bforce vpump supply i=v(force)*(v(vpump)-v(supply))/1k
 
-* largest device voltage over every pump device node pair
+* largest device voltage over the node pairs of every pump device
+* the gate devices and the bias sit between vss and vdd, so vdd stands for them
 bstress stress 0 v=max(max(max(max(abs(v(xpump.top_a)-v(supply)), max(abs(v(xpump.top_b)-v(supply)),
 + abs(v(xpump.top_a)-v(xpump.top_b)))), max(abs(v(xpump.top_a)-v(xpump.rail)),
-+ max(abs(v(xpump.top_b)-v(xpump.rail)), abs(v(xpump.rail)-v(xpump.limit_source))))),
-+ max(max(abs(v(xpump.rail)-v(xpump.limit_gate)), max(abs(v(xpump.limit_gate)-v(xpump.limit_source)),
-+ abs(v(xpump.limit_source)-v(vpump)))), max(abs(v(xpump.limit_low)-v(xpump.limit_source)),
-+ max(abs(v(xpump.limit_low)-v(vpump)), abs(v(xpump.limit_gate)-v(xpump.limit_low)))))),
-+ max(max(max(abs(v(xpump.rail)-v(xpump.limit_low)), max(abs(v(xpump.limit_low)-v(supply)),
-+ abs(v(xpump.limit_low)-v(xpump.limit_mid)))), max(abs(v(xpump.limit_mid)-v(supply)),
-+ max(abs(v(vpump)-v(supply)), abs(v(xpump.bottom_a)-v(supply))))), max(max(abs(v(xpump.bottom_a)),
-+ max(abs(v(xpump.bottom_b)-v(supply)), abs(v(xpump.bottom_b)))),
-+ max(abs(v(xpump.bottom_a)-v(xpump.phase_a)), max(abs(v(xpump.bottom_b)-v(xpump.phase_b)),
++ max(abs(v(xpump.top_b)-v(xpump.rail)), abs(v(xpump.rail)-v(supply))))),
++ max(max(abs(v(xpump.rail)-v(xpump.limit_source)), max(abs(v(xpump.rail)-v(xpump.limit_gate)),
++ abs(v(xpump.limit_gate)-v(xpump.limit_source)))), max(abs(v(xpump.limit_source)-v(vpump)),
++ max(abs(v(xpump.limit_low)-v(xpump.limit_source)), abs(v(xpump.limit_low)-v(vpump)))))),
++ max(max(max(abs(v(xpump.limit_gate)-v(xpump.limit_low)), max(abs(v(xpump.rail)-v(xpump.limit_low)),
++ abs(v(xpump.limit_low)-v(supply)))), max(abs(v(xpump.limit_low)-v(xpump.limit_mid)),
++ max(abs(v(xpump.limit_mid)-v(supply)), abs(v(vpump)-v(supply))))),
++ max(max(abs(v(xpump.bottom_a)-v(supply)), max(abs(v(xpump.bottom_a)),
++ abs(v(xpump.bottom_b)-v(supply)))), max(max(abs(v(xpump.bottom_b)),
++ abs(v(xpump.bottom_a)-v(xpump.phase_a))), max(abs(v(xpump.bottom_b)-v(xpump.phase_b)),
 + abs(v(supply)))))))
 
 .options method=gear reltol=1e-4
 .control
-save v(vpump) v(supply) v(en) v(stress) v(force) i(vmeter) v(xpump.rail) v(xpump.limit_gate) v(xpump.limit_low) v(xpump.limit_mid) v(xpump.limit_source) v(xpump.phase_a) v(xpump.phase_b) v(xpump.top_a) v(xpump.top_b) v(xpump.bottom_a) v(xpump.bottom_b) v(xpump.well)
+save v(vpump) v(supply) v(en) v(stress) v(force) i(vmeter) @n.xpump.xlimit_cascode.nsg13_hv_pmos[ids]
 tran 1n 80u 0 5n
 let vdd_level = vecmax(v(supply))
 let target = 1.8*vdd_level
@@ -70,12 +72,19 @@ meas tran vpump_min min v(vpump) from=60u to=65u
 let ripple_mv = (vpump_max - vpump_min)*1e3
 let supply_power = v(supply)*i(vmeter)
 meas tran power_in avg supply_power from=60u to=65u
-let efficiency_pct = 100*vpump_mean*196e-6/power_in
+let load_current = 196e-6
+let efficiency_pct = 100*vpump_mean*load_current/power_in
 
 * collapse and recovery
 meas tran vpump_collapsed min v(vpump) from=65u to=67.1u
 meas tran recovery trig v(force) val=0.5 fall=1 targ v(vpump) val=target rise=1 td=67u
 let recovery_us = recovery*1e6
+
+* transfer limit, the mean current into vpump while it is held down
+let transfer_current = abs(@n.xpump.xlimit_cascode.nsg13_hv_pmos[ids])
+meas tran limit_mean avg transfer_current from=65.2u to=67u
+let limit_ua = limit_mean*1e6
+let charge_pc = limit_mean*100e-9*1e12
 
 * largest device voltage by state
 meas tran stress_enable max v(stress) from=50u to=55u
@@ -91,6 +100,8 @@ echo "ripple_mv = $&ripple_mv"
 echo "efficiency_pct = $&efficiency_pct"
 echo "vpump_collapsed_v = $&vpump_collapsed"
 echo "recovery_us = $&recovery_us"
+echo "limit_ua = $&limit_ua"
+echo "charge_pc = $&charge_pc"
 echo "stress_enable_v = $&stress_enable"
 echo "stress_steady_v = $&stress_steady"
 echo "stress_collapse_v = $&stress_collapse"
