@@ -1,12 +1,14 @@
 * compliance of the working electrode in each phase
 .include ../cells/stimulator.spice
 
-* supplies and reference
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 0.1
-vlogic vddl_source 0 {vddl}
+* supplies and reference, rising from zero so that the run starts with everything off
+vsupply vdd_source 0 pwl(0 0 2u {vdd})
+rsupply vdd_source vdd 1
+cdecouple vdd 0 100p
+vlogic vddl_source 0 pwl(0 0 2u 0 2.5u {vddl})
 rlogic vddl_source vddl 1
-vreference reference_supply 0 {vdd}
+cdecouple_logic vddl 0 20p
+vreference reference_supply 0 pwl(0 0 2u {vdd})
 ireference reference_supply iref 10u
 
 * full scale, trim 0
@@ -21,7 +23,7 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 
 * pump clock
-vclock clk_source 0 pulse(0 {vddl} 0.5u 3n 3n 97n 200n)
+vclock clk_source 0 pulse(0 {vddl} 2.5u 3n 3n 97n 200n)
 rclock clk_source clk 100
 
 * phases held by the pins: cathodic 8.1 to 62 us, anodic 64.1 to 117 us

@@ -3,9 +3,11 @@
 
 * supplies: vdd first, the logic supply well after it, and the logic supply lost first at the end
 vsupply vdd_source 0 pwl(0 0 1u 0 11u {vdd})
-rsupply vdd_source vdd 0.1
+rsupply vdd_source vdd 1
+cdecouple vdd 0 100p
 vlogic vddl_source 0 pwl(0 0 40u 0 45u {vddl} 400u {vddl} 405u 0)
 rlogic vddl_source vddl 1
+cdecouple_logic vddl 0 20p
 vreference reference_supply 0 pwl(0 0 1u 0 11u {vdd})
 ireference reference_supply iref 10u
 

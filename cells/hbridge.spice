@@ -3,143 +3,145 @@
 * electrode copies
 * high copy is the electrode clamped from below at vmid, low copy the electrode clamped from above at vdd
 * each keeper is gated by the electrode itself, so the electrode only ever sees gates and a clamped pass device
-Xhigh_copy_we we vmid high_we high_we sg13_hv_pmos w=2u l=0.4u ng=1
-Xhigh_keep_we vmid we high_we high_we sg13_hv_pmos w=1u l=0.4u ng=1
-Xlow_copy_we we vdd low_we vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xlow_keep_we vdd we low_we vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xhigh_copy_ce ce vmid high_ce high_ce sg13_hv_pmos w=2u l=0.4u ng=1
-Xhigh_keep_ce vmid ce high_ce high_ce sg13_hv_pmos w=1u l=0.4u ng=1
-Xlow_copy_ce ce vdd low_ce vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xlow_keep_ce vdd ce low_ce vss sg13_hv_nmos w=1u l=0.45u ng=1
+Xhigh_copy_we we vmid high_we high_we sg13_hv_pmos w=2u l=0.4u ng=1   $ gate loads only
+Xhigh_keep_we vmid we high_we high_we sg13_hv_pmos w=1u l=0.4u ng=1   $ holds the copy against leakage
+Xlow_copy_we we vdd low_we vss sg13_hv_nmos w=2u l=0.45u ng=1   $ gate loads only
+Xlow_keep_we vdd we low_we vss sg13_hv_nmos w=1u l=0.45u ng=1   $ holds the copy against leakage
+Xhigh_copy_ce ce vmid high_ce high_ce sg13_hv_pmos w=2u l=0.4u ng=1   $ gate loads only
+Xhigh_keep_ce vmid ce high_ce high_ce sg13_hv_pmos w=1u l=0.4u ng=1   $ holds the copy against leakage
+Xlow_copy_ce ce vdd low_ce vss sg13_hv_nmos w=2u l=0.45u ng=1   $ gate loads only
+Xlow_keep_ce vdd ce low_ce vss sg13_hv_nmos w=1u l=0.45u ng=1   $ holds the copy against leakage
 
 * side of the reference, high domain
 * the pull-up is long because the high copy can sit a volt under hr for a whole phase and any current here ends in vmid
-Xbelow_hi_we_p below_hi_we high_we hr hr sg13_hv_pmos w=0.5u l=6u ng=1
-Xbelow_hi_we_n below_hi_we high_we vmid vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xbelow_hi_ce_p below_hi_ce high_ce hr hr sg13_hv_pmos w=0.5u l=6u ng=1
-Xbelow_hi_ce_n below_hi_ce high_ce vmid vss sg13_hv_nmos w=2u l=0.45u ng=1
+Xbelow_hi_we_p below_hi_we high_we hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ under 0.1 uA into vmid
+Xbelow_hi_we_n below_hi_we high_we vmid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ threshold about 1 V over vmid
+Xbelow_hi_ce_p below_hi_ce high_ce hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ under 0.1 uA into vmid
+Xbelow_hi_ce_n below_hi_ce high_ce vmid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ threshold about 1 V over vmid
 
 * side of the reference, vdd domain
-Xbelow_lo_we_p below_lo_we low_we vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
-Xbelow_lo_we_n below_lo_we low_we vss vss sg13_hv_nmos w=0.5u l=1u ng=1
-Xbelow_lo_ce_p below_lo_ce low_ce vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
-Xbelow_lo_ce_n below_lo_ce low_ce vss vss sg13_hv_nmos w=0.5u l=1u ng=1
+Xbelow_lo_we_p below_lo_we low_we vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1   $ threshold near vdd - 0.8 V
+Xbelow_lo_we_n below_lo_we low_we vss vss sg13_hv_nmos w=0.5u l=1u ng=1   $ weak, raises the threshold
+Xbelow_lo_ce_p below_lo_ce low_ce vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1   $ threshold near vdd - 0.8 V
+Xbelow_lo_ce_n below_lo_ce low_ce vss vss sg13_hv_nmos w=0.5u l=1u ng=1   $ weak, raises the threshold
 
 * we sink stack
-Xsink_stack we gate_sink sink vss sg13_hv_nmos w=20u l=0.45u ng=2
+Xsink_stack we gate_sink sink vss sg13_hv_nmos w=20u l=0.45u ng=2   $ 150 uA at the replica density of vddf
 
 * sink enable in the high domain
 * a weak latch flipped by the coupled enable edges, skewed to the off state for power-up
-Xsink_kick_on sink_en sink_on cap_cmim w=10u l=10u
-Xsink_kick_off sink_enb sink_off cap_cmim w=10u l=10u
-Xsink_on_p sink_on sink_off hr hr sg13_hv_pmos w=0.5u l=6u ng=1
-Xsink_on_n sink_on sink_off vmid vss sg13_hv_nmos w=0.5u l=3u ng=1
-Xsink_off_p sink_off sink_on hr hr sg13_hv_pmos w=0.5u l=3u ng=1
-Xsink_off_n sink_off sink_on vmid vss sg13_hv_nmos w=0.5u l=6u ng=1
+Xsink_kick_on sink_en sink_on cap_cmim w=14u l=14u   $ 290 fF, flips the latch on a 20 ns edge
+Xsink_kick_off sink_enb sink_off cap_cmim w=14u l=14u   $ 290 fF
+Xsink_on_p sink_on sink_off hr hr sg13_hv_pmos w=0.5u l=10u ng=1   $ weakest, skews to off
+Xsink_on_n sink_on sink_off vmid vss sg13_hv_nmos w=0.5u l=6u ng=1   $ off side strong
+Xsink_off_p sink_off sink_on hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ off side strong
+Xsink_off_n sink_off sink_on vmid vss sg13_hv_nmos w=0.5u l=10u ng=1   $ weakest
 
 * sink stacked gate, rest at vdd
 * the pmos rest device takes over when the pump is off and hr is too low for the nmos ones
-Xsink_rest_cmd vdd sink_off gate_sink vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xsink_rest_side vdd below_hi_we gate_sink vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xsink_rest_pump gate_sink high_we vdd gate_sink sg13_hv_pmos w=2u l=0.4u ng=1
-Xsink_follow_side sink_link below_hi_we vddf vddf sg13_hv_pmos w=4u l=0.4u ng=1
-Xsink_follow_cmd gate_sink sink_off sink_link vddf sg13_hv_pmos w=4u l=0.4u ng=1
+Xsink_rest_cmd vdd sink_off gate_sink vss sg13_hv_nmos w=2u l=0.45u ng=1   $ moves a 20 um gate in ns
+Xsink_rest_side vdd below_hi_we gate_sink vss sg13_hv_nmos w=2u l=0.45u ng=1   $ moves a 20 um gate in ns
+Xsink_rest_pump gate_sink high_we vdd gate_sink sg13_hv_pmos w=2u l=0.4u ng=1   $ only works with the pump off
+Xsink_follow_side sink_link below_hi_we vddf vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
+Xsink_follow_cmd gate_sink sink_off sink_link vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
 
 * sink keeper
-* the keepers of the three nmos stacks and of ce high tie their inner node to the middle node while the stack conducts, so it never floats
-Xsink_keep_cmd sink_keep sink_en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-Xsink_keep_side sink_keep we sink vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xsink_keep_on sink_keep sink_en sink vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+* the keepers of the nmos stacks and of ce high tie their inner node to the middle node while the stack
+* conducts, so that node never floats below its rail
+Xsink_keep_cmd sink_keep sink_en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node against leakage
+Xsink_keep_side sink_keep we sink vss sg13_hv_nmos w=2u l=0.45u ng=1   $ holds the middle node against leakage
+Xsink_keep_on sink_keep sink_en sink vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ logic, minimum
 
 * we short stack
 * its gate stays at vdd because the short only closes with we near ground
-Xshort_switch short_mid we_low vss vss sg13_hv_nmos w=40u l=0.45u ng=4
-Xshort_stack we vdd short_mid vss sg13_hv_nmos w=40u l=0.45u ng=4
-Xshort_keep_cmd short_keep we_low vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-Xshort_keep_side short_keep we short_mid vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xshort_keep_on short_keep we_low short_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xshort_switch short_mid we_low vss vss sg13_hv_nmos w=40u l=0.45u ng=4   $ 8 mA in triode
+Xshort_stack we vdd short_mid vss sg13_hv_nmos w=40u l=0.45u ng=4   $ 8 mA in triode
+Xshort_keep_cmd short_keep we_low vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node against leakage
+Xshort_keep_side short_keep we short_mid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ holds the middle node against leakage
+Xshort_keep_on short_keep we_low short_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ logic, minimum
 
 * ce low stack
-Xcelow_switch celow_mid celow_gate vss vss sg13_hv_nmos w=40u l=0.45u ng=4
-Xcelow_stack ce gate_celow celow_mid vss sg13_hv_nmos w=40u l=0.45u ng=4
+Xcelow_switch celow_mid celow_gate vss vss sg13_hv_nmos w=40u l=0.45u ng=4   $ 8 mA in triode
+Xcelow_stack ce gate_celow celow_mid vss sg13_hv_nmos w=40u l=0.45u ng=4   $ 8 mA in triode, 300 uA edge current at the vddf density
 
 * ce low gate drive
 * the long pull-up and the miller capacitor from ce bound the falling edge of ce, the hold closes the switch fully after it
-Xcelow_up celow_gate ce_lowb vdd vdd sg13_hv_pmos w=1u l=10u ng=1
-Xcelow_down celow_gate ce_lowb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-Xcelow_hold_cmd celow_hold ce_lowb vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
-Xcelow_hold celow_gate celow_held celow_hold vdd sg13_hv_pmos w=4u l=0.4u ng=1
-Xcelow_held_p celow_held celow_gate vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-Xcelow_held_n celow_held celow_gate vss vss sg13_hv_nmos w=0.5u l=1u ng=1
-Xmiller_low ce celow_gate cap_cmim w=12u l=12u
+Xcelow_up celow_gate ce_lowb vdd vdd sg13_hv_pmos w=1u l=10u ng=1   $ long, bounds the turn-on current
+Xcelow_down celow_gate ce_lowb vss vss sg13_hv_nmos w=4u l=0.45u ng=1   $ holds the gate against a forced ce
+Xcelow_hold_cmd celow_hold ce_lowb vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1   $ full gate once held
+Xcelow_hold celow_gate celow_held celow_hold vdd sg13_hv_pmos w=4u l=0.4u ng=1   $ full gate once held
+Xcelow_held_p celow_held celow_gate vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1   $ threshold above the miller plateau
+Xcelow_held_n celow_held celow_gate vss vss sg13_hv_nmos w=0.5u l=1u ng=1   $ weak, raises the threshold
+Xmiller_low ce celow_gate cap_cmim w=12u l=12u   $ 216 fF, ce edge near 40 V/us at typical
 
 * ce low edge in the high domain
-* set by the rising enable and cleared once ce is below the reference, so a forced ce later finds the stack in triode
-* only the on side is coupled, so a falling enable on a cleared latch is held by the clear device instead of overshooting
-Xcelow_kick ce_low celow_on cap_cmim w=10u l=10u
-Xcelow_on_p celow_on celow_off hr hr sg13_hv_pmos w=0.5u l=4u ng=1
-Xcelow_on_n celow_on celow_off vmid vss sg13_hv_nmos w=0.5u l=4u ng=1
-Xcelow_off_p celow_off celow_on hr hr sg13_hv_pmos w=0.5u l=4u ng=1
-Xcelow_off_n celow_off celow_on vmid vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xcelow_clear celow_on below_hi_ce vmid vss sg13_hv_nmos w=2u l=0.45u ng=1
+* set by the rising enable and cleared once ce is below the reference, so a forced ce later finds the stack in triode.
+* only the on side is coupled, so a falling enable on a cleared latch is held by the clear device instead of overshooting.
+Xcelow_kick ce_low celow_on cap_cmim w=10u l=10u   $ 150 fF, small so the clear device can absorb a falling edge
+Xcelow_on_p celow_on celow_off hr hr sg13_hv_pmos w=0.5u l=4u ng=1   $ weak, the edge must overcome it
+Xcelow_on_n celow_on celow_off vmid vss sg13_hv_nmos w=0.5u l=4u ng=1   $ weak
+Xcelow_off_p celow_off celow_on hr hr sg13_hv_pmos w=0.5u l=4u ng=1   $ weak
+Xcelow_off_n celow_off celow_on vmid vss sg13_hv_nmos w=1u l=0.45u ng=1   $ off side strong
+Xcelow_clear celow_on below_hi_ce vmid vss sg13_hv_nmos w=4u l=0.45u ng=1   $ beats the latch and absorbs the falling kick
 
 * ce low stacked gate
 * the follower switches are slowed, so the gate step does not kick the idle middle node past the keeper
-Xcelow_rest_cmd vdd celow_off gate_celow vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xcelow_rest_side vdd below_hi_ce gate_celow vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xcelow_rest_pump gate_celow high_ce vdd gate_celow sg13_hv_pmos w=2u l=0.4u ng=1
-Xcelow_follow_side celow_link below_hi_ce vddf vddf sg13_hv_pmos w=2u l=0.8u ng=1
-Xcelow_follow_cmd gate_celow celow_off celow_link vddf sg13_hv_pmos w=2u l=0.8u ng=1
+Xcelow_rest_cmd vdd celow_off gate_celow vss sg13_hv_nmos w=2u l=0.45u ng=1   $ moves a 40 um gate in ns
+Xcelow_rest_side vdd below_hi_ce gate_celow vss sg13_hv_nmos w=2u l=0.45u ng=1   $ moves a 40 um gate in ns
+Xcelow_rest_pump gate_celow high_ce vdd gate_celow sg13_hv_pmos w=2u l=0.4u ng=1   $ only works with the pump off
+Xcelow_follow_side celow_link below_hi_ce vddf vddf sg13_hv_pmos w=2u l=0.8u ng=1   $ slowed
+Xcelow_follow_cmd gate_celow celow_off celow_link vddf sg13_hv_pmos w=2u l=0.8u ng=1   $ slowed
 
 * ce low keeper
 * released by the switch gate rather than the enable, so it holds the middle node until the switch conducts
-Xcelow_keep_cmd celow_keep celow_gate vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-Xcelow_keep_side celow_keep ce celow_mid vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xcelow_keep_on celow_keep celow_gate celow_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+Xcelow_keep_cmd celow_keep celow_gate vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1   $ holds the middle node through the pre-edge
+Xcelow_keep_side celow_keep ce celow_mid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ holds the middle node against leakage
+Xcelow_keep_on celow_keep celow_gate celow_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ logic, minimum
 
 * we source stack
-Xsource_stack we gate_source src well_source sg13_hv_pmos w=50u l=0.4u ng=4
-Xsource_well_src well_source we src well_source sg13_hv_pmos w=1u l=0.4u ng=1
-Xsource_well_we well_source src we well_source sg13_hv_pmos w=1u l=0.4u ng=1
+Xsource_stack we gate_source src well_source sg13_hv_pmos w=50u l=0.4u ng=4   $ 150 uA just above vmid with the vmidf replica
+Xsource_well_src well_source we src well_source sg13_hv_pmos w=1u l=0.4u ng=1   $ well charge only
+Xsource_well_we well_source src we well_source sg13_hv_pmos w=1u l=0.4u ng=1   $ well charge only
 
 * source stacked gate, rest at vmid
-Xsource_rest_cmd gate_source source_en vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1
-Xsource_rest_side gate_source below_lo_we vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1
-Xsource_follow_cmd source_link source_enb vmidf vmid sg13_hv_pmos w=4u l=0.4u ng=1
-Xsource_follow_side gate_source low_we source_link vmid sg13_hv_pmos w=4u l=0.4u ng=1
+Xsource_rest_cmd gate_source source_en vmid vmid sg13_hv_pmos w=0.5u l=2u ng=1   $ slowed, so turn-off does not kick src
+Xsource_rest_side gate_source below_lo_we vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1   $ moves a 50 um gate in ns
+Xsource_follow_cmd source_link source_enb vmidf vmid sg13_hv_pmos w=4u l=0.4u ng=1   $ moves a 50 um gate in ns
+Xsource_follow_side gate_source low_we source_link vmid sg13_hv_pmos w=4u l=0.4u ng=1   $ moves a 50 um gate in ns
 
 * source keeper
-Xsource_keep_cmd source_keep source_en vmid source_keep sg13_hv_pmos w=2u l=0.4u ng=1
-Xsource_keep_side src we source_keep src sg13_hv_pmos w=2u l=0.4u ng=1
+Xsource_keep_cmd source_keep source_en vmid source_keep sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node against leakage
+Xsource_keep_side src we source_keep src sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node against leakage
 
 * ce high stack
-Xcehigh_switch cehigh_mid ce_hs vpump vpump sg13_hv_pmos w=30u l=0.4u ng=3
-Xcehigh_stack ce gate_cehigh cehigh_mid well_cehigh sg13_hv_pmos w=60u l=0.4u ng=6
-Xcehigh_well_mid well_cehigh ce cehigh_mid well_cehigh sg13_hv_pmos w=1u l=0.4u ng=1
-Xcehigh_well_ce well_cehigh cehigh_mid ce well_cehigh sg13_hv_pmos w=1u l=0.4u ng=1
-Xmiller_high ce ce_hs cap_cmim w=12u l=12u
+Xcehigh_switch cehigh_mid ce_hs vpump vpump sg13_hv_pmos w=100u l=0.4u ng=10   $ 8 mA in triode at 3.0 V
+Xcehigh_stack ce gate_cehigh cehigh_mid well_cehigh sg13_hv_pmos w=90u l=0.4u ng=9   $ edge current just above vmid with the vmidf replica
+Xcehigh_well_mid well_cehigh ce cehigh_mid well_cehigh sg13_hv_pmos w=1u l=0.4u ng=1   $ well charge only
+Xcehigh_well_ce well_cehigh cehigh_mid ce well_cehigh sg13_hv_pmos w=1u l=0.4u ng=1   $ well charge only
+Xmiller_high ce ce_hs cap_cmim w=12u l=12u   $ 216 fF, ce edge near 40 V/us at typical
 
 * ce high edge window in the vdd domain
-* about 0.6 us from the rising enable, long enough for the slowest edge and short of any forced electrode later
-Xedge_res ce_high edge_delayed vss rppd w=0.5u l=1000u b=0
-Xedge_cap edge_delayed vss cap_cmim w=26u l=26u
-Xedge_nor_p1 edge_nor_link ce_highb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-Xedge_nor_p2 edge_on edge_delayed edge_nor_link vdd sg13_hv_pmos w=2u l=0.4u ng=1
-Xedge_nor_n1 edge_on ce_highb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xedge_nor_n2 edge_on edge_delayed vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xedge_inv_p edge_off edge_on vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-Xedge_inv_n edge_off edge_on vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* the follower may act for about 0.6 us after the enable rises, which covers the slowest edge,
+* and after that the stack stays in triode whatever ce does
+Xedge_res ce_high edge_delayed vss rppd w=0.5u l=1000u b=0   $ 520 kohm with 1 pF
+Xedge_cap edge_delayed vss cap_cmim w=26u l=26u   $ 1 pF
+Xedge_nor_p1 edge_nor_link ce_highb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ logic, minimum
+Xedge_nor_p2 edge_on edge_delayed edge_nor_link vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ logic, minimum
+Xedge_nor_n1 edge_on ce_highb vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ logic, minimum
+Xedge_nor_n2 edge_on edge_delayed vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ logic, minimum
+Xedge_inv_p edge_off edge_on vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ logic, minimum
+Xedge_inv_n edge_off edge_on vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ logic, minimum
 
 * ce high stacked gate
-Xcehigh_rest_cmd gate_cehigh edge_on vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1
-Xcehigh_rest_side gate_cehigh below_lo_ce vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1
-Xcehigh_follow_cmd cehigh_link edge_off vmidf vmid sg13_hv_pmos w=0.5u l=3u ng=1
-Xcehigh_follow_side gate_cehigh low_ce cehigh_link vmid sg13_hv_pmos w=0.5u l=3u ng=1
+Xcehigh_rest_cmd gate_cehigh edge_on vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1   $ moves a 90 um gate in ns
+Xcehigh_rest_side gate_cehigh below_lo_ce vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1   $ moves a 90 um gate in ns
+Xcehigh_follow_cmd cehigh_link edge_off vmidf vmid sg13_hv_pmos w=0.5u l=3u ng=1   $ slowed
+Xcehigh_follow_side gate_cehigh low_ce cehigh_link vmid sg13_hv_pmos w=0.5u l=3u ng=1   $ slowed
 
 * ce high keeper
 * released by the switch gate for the same reason as the ce low keeper
-Xcehigh_keep_cmd cehigh_keep ce_hs vmid vss sg13_hv_nmos w=1u l=2u ng=1
-Xcehigh_keep_side cehigh_mid ce cehigh_keep cehigh_mid sg13_hv_pmos w=2u l=0.4u ng=1
-Xcehigh_keep_on cehigh_mid ce_hs cehigh_keep cehigh_mid sg13_hv_pmos w=0.5u l=0.4u ng=1
+Xcehigh_keep_cmd cehigh_keep ce_hs vmid vss sg13_hv_nmos w=1u l=2u ng=1   $ holds the middle node through the pre-edge, little current into vmid
+Xcehigh_keep_side cehigh_mid ce cehigh_keep cehigh_mid sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node against leakage
+Xcehigh_keep_on cehigh_mid ce_hs cehigh_keep cehigh_mid sg13_hv_pmos w=0.5u l=0.4u ng=1   $ logic, minimum
 
 .ends hbridge

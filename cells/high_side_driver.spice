@@ -1,28 +1,29 @@
 .subckt high_side_driver in inb out outb vpump vmid vdd vss
 
 * coupling into the latch
-Xkick_on in outb cap_cmim w=10u l=10u
-Xkick_off inb latch_off cap_cmim w=10u l=10u
+Xkick_on in outb cap_cmim w=10u l=10u   $ 150 fF, about 2.5 V of kick into the latch
+Xkick_off inb latch_off cap_cmim w=10u l=10u   $ 150 fF
 
 * latch between vmid and vpump
-* a weak latch lets the coupled edge flip it, and the off side is made the stronger one so that the latch settles off at power-up and while vpump ramps
-Xlatch_on_p outb latch_off vpump vpump sg13_hv_pmos w=0.5u l=6u ng=1
-Xlatch_on_n outb latch_off vmid vss sg13_hv_nmos w=0.5u l=3u ng=1
-Xlatch_off_p latch_off outb vpump vpump sg13_hv_pmos w=0.5u l=3u ng=1
-Xlatch_off_n latch_off outb vmid vss sg13_hv_nmos w=0.5u l=6u ng=1
+* the latch is weak so that the coupled edge flips it, and its off side is the stronger one,
+* so it settles off at power-up and while vpump ramps
+Xlatch_on_p outb latch_off vpump vpump sg13_hv_pmos w=0.5u l=6u ng=1   $ weakest, the edge must overcome it
+Xlatch_on_n outb latch_off vmid vss sg13_hv_nmos w=0.5u l=3u ng=1   $ off side strong
+Xlatch_off_p latch_off outb vpump vpump sg13_hv_pmos w=0.5u l=3u ng=1   $ off side strong
+Xlatch_off_n latch_off outb vmid vss sg13_hv_nmos w=0.5u l=6u ng=1   $ weakest
 
 * gate drive, fast off
-Xoff_pull out outb vpump vpump sg13_hv_pmos w=6u l=0.4u ng=1
+Xoff_pull out outb vpump vpump sg13_hv_pmos w=6u l=0.4u ng=1   $ turns a 100 um gate off in a few ns
 
-* turn-on bounded to about 10 uA
+* bounded turn-on
 * with the miller capacitor from the electrode this sets the edge rate of the switch
-Xon_pull out outb vmid vss sg13_hv_nmos w=0.5u l=10u ng=1
+Xon_pull out outb vmid vss sg13_hv_nmos w=0.5u l=10u ng=1   $ long, bounds the turn-on current
 
 * hold at vmid once the switch is fully on
 * the detector runs from outb, so it is dead while off, and it is long because its input rests on the miller plateau
-Xhold out held vmid vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xheld_p held out outb vpump sg13_hv_pmos w=0.5u l=4u ng=1
-Xheld_n held out vmid vss sg13_hv_nmos w=0.5u l=4u ng=1
-Xheld_reset held latch_off vmid vss sg13_hv_nmos w=1u l=0.45u ng=1
+Xhold out held vmid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ holds the gate against a forced electrode
+Xheld_p held out outb vpump sg13_hv_pmos w=0.5u l=4u ng=1   $ crowbar below 1 uA on the plateau
+Xheld_n held out vmid vss sg13_hv_nmos w=0.5u l=4u ng=1   $ crowbar below 1 uA on the plateau
+Xheld_reset held latch_off vmid vss sg13_hv_nmos w=1u l=0.45u ng=1   $ releases the hold at turn-off
 
 .ends high_side_driver

@@ -8,8 +8,8 @@ import measure
 import rawfile
 import spicerun
 
-CATHODIC = (1.1e-6, 5.0e-6)
-ANODIC = (5.1e-6, 9.0e-6)
+CATHODIC = (3.1e-6, 7.0e-6)
+ANODIC = (7.1e-6, 11.0e-6)
 SETTLED = 1.0e-6
 
 
@@ -17,8 +17,8 @@ def deck(setup, code, trim, conditions):
     """setup holds header, netlist and root; conditions are the .temp and .param lines of the trim."""
     pins = {
         "pump_en": [(0, 1)],
-        "we_low": [(0, 1), (1.0e-6, 0)],
-        "ce_low": [(0, 1), (1.0e-6, 0), (ANODIC[0], 1)],
+        "we_low": [(0, 1), (3.0e-6, 0)],
+        "ce_low": [(0, 1), (3.0e-6, 0), (ANODIC[0], 1)],
         "sink_en": [(0, 0), (CATHODIC[0], 1), (CATHODIC[1], 0)],
         "ce_high": [(0, 0), (CATHODIC[0], 1), (CATHODIC[1], 0)],
         "source_en": [(0, 0), (ANODIC[0], 1)],
@@ -27,11 +27,11 @@ def deck(setup, code, trim, conditions):
     return "\n".join([
         "* source and sink balance",
         decks.head(setup["header"], setup["netlist"], setup["root"], conditions),
-        decks.supplies(),
+        decks.supplies(ramp=True),
         decks.static_word(code, trim),
         decks.clock(False),
         decks.static_pins(pins),
-        "vrail rail_source 0 {2*vdd-0.25}",
+        f"vrail rail_source 0 pwl(0 0 {decks.RAMP:g} {{2*vdd-0.25}})",
         "rrail rail_source vpump 10",
         f"vwe we_source 0 pwl(0 0 {cathodic_level:g} 0 {CATHODIC[0]:g} {{2*vdd-0.95}} "
         f"{CATHODIC[1]:g} {{2*vdd-0.95}} {anodic_level:g} 0.7)",
@@ -41,7 +41,7 @@ def deck(setup, code, trim, conditions):
         ".control",
         "set filetype=binary",
         "save i(vwe) v(we)",
-        "tran 5n 9u 0 20n",
+        f"tran 5n {ANODIC[1]:g} 0 20n",
         "write balance.raw",
         "quit",
         ".endc",

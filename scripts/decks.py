@@ -1,5 +1,6 @@
 """Deck text for the command benches: the whole macro with its pins, load and stimuli."""
 
+RAMP = 2e-6
 PINS = ("pump_en", "sink_en", "source_en", "ce_high", "ce_low", "we_low")
 MACRO = ("xdut vdd 0 vddl iref clk pump_en sink_en source_en ce_high ce_low we_low "
          "code3 code2 code1 code0 trim3 trim2 trim1 trim0 vpump we ce stimulator")
@@ -25,13 +26,22 @@ def head(header, netlist, root, corner_lines=()):
     return "\n".join(lines)
 
 
-def supplies():
+def supplies(ramp=False):
+    """Supplies with the SoC's decoupling, and the bench reference current. With ramp, the supplies rise from zero in the first 2.5 us, so
+    that the run starts from an operating point with everything off; the pump's flying capacitors and the
+    high-side latches have no defined DC state otherwise."""
+    if ramp:
+        vdd, vddl = f"pwl(0 0 {RAMP:g} {{vdd}})", f"pwl(0 0 {RAMP:g} 0 {RAMP + 0.5e-6:g} {{vddl}})"
+    else:
+        vdd, vddl = "{vdd}", "{vddl}"
     return "\n".join([
-        "vsupply vdd_source 0 {vdd}",
-        "rsupply vdd_source vdd 0.1",
-        "vlogic vddl_source 0 {vddl}",
+        f"vsupply vdd_source 0 {vdd}",
+        "rsupply vdd_source vdd 1",
+        "cdecouple vdd 0 100p",
+        f"vlogic vddl_source 0 {vddl}",
         "rlogic vddl_source vddl 1",
-        "vreference reference_supply 0 {vdd}",
+        "cdecouple_logic vddl 0 20p",
+        f"vreference reference_supply 0 {vdd}",
         "ireference reference_supply iref 10u",
     ])
 

@@ -18,17 +18,17 @@ CODE = 15
 PHASE = 20e-6
 NOMINAL = 150e-6 * PHASE
 TRIM_CONDITIONS = (".temp 27", ".param vdd=3.3", ".param vddl=1.2")
-START = 1.0e-6
-STOP = 56e-6
+START = 3.0e-6
+STOP = 58e-6
 
 
 def pulse_deck(setup, model, trim_code, conditions=()):
     return "\n".join([
         "* full-scale pulse",
         decks.head(setup["header"], setup["netlist"], setup["root"], conditions),
-        decks.supplies(),
+        decks.supplies(ramp=True),
         decks.static_word(CODE, trim_code),
-        decks.clock(True, 0.5e-6),
+        decks.clock(True, decks.RAMP + 0.5e-6),
         decks.sequencer(model, START),
         decks.electrode_load(),
         decks.MACRO,

@@ -1,0 +1,72 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. All were found on the schematic in block benches or in the
+benches of the whole macro.
+
+Pump
+----
+
+Current-limited bottom-plate drivers
+  The first pump limited the bottom-plate drive of each flying capacitor to about 400 uA. At each clock edge a top
+  plate is held by a switch that the other top plate gates, and the limited drive could not break that, so the
+  transitions finished only once VPUMP had sagged (5.2 V and 54% efficiency at typical). The drivers now switch
+  hard, and the current limit sits in the path from the cross-coupled switches to VPUMP, where it still bounds the
+  charge of a half-cycle to about 40 pC.
+
+Flying capacitors discharged at power-up
+  After power-up the top plates floated between 0 and 2.5 V, so at the first enable one capacitor boosted far below
+  VDD while the other reached twice VDD, which put 3.78 V on a switch at 3.3 V supply. PMOS precharge devices gated
+  from the internal rail now hold both top plates at VDD while the pump is idle. Each sits in a well on its own top
+  plate, so the VDD junction cannot lift the rail.
+
+Limit device at enable
+  At ss, -20 C and 3.6 V the limiting PMOS alone blocked 4.1 V at enable, between a boosted plate near twice VDD and
+  an idle VPUMP at VDD - 0.49 V. A cascode PMOS in its own well now shares that voltage.
+
+Mirrors and DAC
+---------------
+
+Mirror devices in triode
+  A diode-connected cascode on top of the mirror device left the mirror at 80 mV of drain voltage, so the output
+  resistance was about 170 kohm and the sink read 10% high with its drain at VDD. An rppd drop between the cascode
+  gate and the mirror gate now sets every tap near 0.25 V, and the mirror devices stay saturated.
+
+Impact ionization in the sink cascode
+  With about 3 V across it, the output cascode added 1.1% to the sink current at 3.3 V, rising with the supply. A
+  shield NMOS with its gate on VDD now takes the drain swing above VDD - 1 V.
+
+Impact ionization in the stacked NMOS of the source mirror
+  The stacked NMOS between the copy branch and the PMOS input diode held 3.3 to 3.7 V, and its substrate current made
+  the source current up to 2% high at fast. A diode-connected NMOS in series now splits that voltage.
+
+Drifting copy node
+  With the copy branch off, the drain of the stacked NMOS floated towards VPUMP and its source towards VDD - Vt,
+  which left 3.7 to 4 V across it, set only by leakage. PMOS keepers now hold the copy node at VDD whenever the copy
+  branch is off.
+
+DAC full scale high
+  Channel-length modulation in the IREF mirror, with its drain at 2.0 V against 0.9 V on the diode, made the full
+  scale 1.6% high at typical (2.7% at fast with a first cascode). A larger rppd drop now sets the cascode taps at
+  0.2 V and the full scale is within 0.3%.
+
+Level shifters
+--------------
+
+Detector below ground on a fast VDD ramp
+  On a 10 us VDD ramp the channel charge of the long pull-up of the VDDL detector dragged its node below ground, so
+  the rest state was not forced until VDD reached about 2 V. A 40 fF gate capacitor to VDD now holds the node up.
+  A first try of 230 fF stretched the time to rest after a loss of VDDL to 5 us.
+
+Benches
+-------
+
+Sequencer held in reset
+  The first co-simulation held the sequencer in reset, because d_cosim maps the first node of an input list to the
+  most significant bit of the Verilog vector, and the bench listed reset first. The bench now lists start before
+  reset, matching the wrapper's control vector.
+
+No operating point with a free rail
+  The first pulse run stopped in its operating point, where gmin and source stepping both failed, because the
+  flying capacitors and the capacitively coupled latches have no defined DC state. Benches that leave VPUMP free
+  now raise the supplies from zero in the first 0.6 us, so that the run starts with everything off.

@@ -1,0 +1,73 @@
+# ludlow-pulse
+
+ludlow-pulse is a biphasic current-mode neural stimulator, a hard macro for an implantable SoC on IHP SG13G2. It
+drives a charge-balanced pulse of up to 150 uA into an electrode pair from one 3.3 V supply, with 4.5 V of
+compliance from an on-chip doubled rail. Only sg13_hv MOS devices are used. The output stacks are two devices high
+and a self-adaption bias holds the middle node of each stack at a mid reference, so no device sees more than one
+supply.
+
+```
+ VDDL logic pins --> level shifters --> VDD-domain enables ----------------------+
+ CLK 5 MHz -------> pump (current-limited doubler, cap_cmim) -------> VPUMP ------+
+ IREF 10 uA ------> dac 4 bit --> sink_mirror + trim --+                          |
+                                  +-- copy --> source_mirror on VPUMP             |
+                    midrail: VMID = max(VPUMP, WE, CE)/2, replica gate levels     |
+                    high_side_driver x2 (capacitively coupled) --> upper PMOS     |
+                    hbridge: WE sink, WE source, WE short, CE high, CE low stacks +--> WE, CE --> electrode load
+```
+
+In the cathodic phase the working electrode (WE) sinks the DAC current through the sink mirror while the counter
+electrode (CE) is switched to VPUMP. In the anodic phase WE sources the same current from the source mirror on
+VPUMP while CE is switched to ground. The source mirror is fed by a gain-1 copy of the sink mirror's input, so the
+DAC cancels between the phases at every code. A 4-bit signed trim scales the sink gain in steps of 0.5%. Between
+pulses both electrodes are shorted to ground. The sequencer (rtl/sequencer.sv) runs the phases from a 10 MHz clock
+on the logic supply.
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Kind | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDL | supply | 1.08 to 1.32 V | logic level of the input level shifters |
+| IREF | input | 0.9 to 1.15 V | reference current of 10 uA, sunk by the macro |
+| CLK | input | VDDL | pump clock, 5 MHz |
+| PUMP_EN, SINK_EN, SOURCE_EN, CE_HIGH, CE_LOW, WE_LOW | input | VDDL | phase enables from the sequencer |
+| CODE[3:0] | input | VDDL | amplitude, 10 uA a step |
+| TRIM[3:0] | input | VDDL | sink trim, two's complement, -8 to +7 steps of 0.5% |
+| VPUMP | output | up to 2 x VDD | pump rail, for probing and for the DC trim bench |
+| WE, CE | electrode | 0 to 2 x VDD | electrode pair |
+
+While VDDL is absent the level shifters hold every enable off and the WE and CE shorts on, so the logic supply may
+rise after VDD and fall before it.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45 with
+its d_cosim Icarus shim, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff run`
+whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the
+list of open items in signoff/pending.
+
+On a fresh machine, the first command runs the main job, the whole macro through one full-scale pulse at the
+typical corner with its production trim, and prints its figures. The second passes the tests of the measurement
+scripts.
+
+    make pulse
+    make test
+
+`make signoff` runs the whole sign-off, which is what CI runs (.ci/run).
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block; core.spice and stimulator.spice wire them up |
+| rtl/ | the sequencer and its co-simulation wrapper |
+| benches/ | plain decks of the compliance and startup benches, and block benches under benches/blocks |
+| scripts/ | the command benches (pulse, stress, mismatch, startup) and the measurement code they share |
+| tests/ | tests of the measurement code |
+| signoff/ | the sign-off configuration, the copied specification limits and the list of open items |
+| doc/ | design review, design failures |
