@@ -11,8 +11,8 @@ cdecouple_logic vddl 0 20p
 vreference reference_supply 0 pwl(0 0 2u {vdd})
 ireference reference_supply iref 10u
 
-* full scale, trim 0
-vcode code_source 0 {vddl}
+* full scale, trim 0, loaded once the logic supply has settled
+vcode code_source 0 pwl(0 0 2.6u 0 2.603u {vddl})
 rcode0 code_source code0 1k
 rcode1 code_source code1 1k
 rcode2 code_source code2 1k
@@ -27,7 +27,7 @@ vclock clk_source 0 pulse(0 {vddl} 2.5u 3n 3n 97n 200n)
 rclock clk_source clk 100
 
 * phases held by the pins: cathodic 8.1 to 62 us, anodic 64.1 to 117 us
-vpump_en pump_en_source 0 {vddl}
+vpump_en pump_en_source 0 pwl(0 0 2.6u 0 2.603u {vddl})
 rpump_en pump_en_source pump_en 1k
 vwe_low we_low_source 0 pwl(0 {vddl} 8u {vddl} 8.003u 0)
 rwe_low we_low_source we_low 1k

@@ -11,8 +11,9 @@ cdecouple_logic vddl 0 20p
 vreference reference_supply 0 pwl(0 0 1u 0 11u {vdd})
 ireference reference_supply iref 10u
 
-* full scale, trim 0, driven from the logic supply
-bcode code_source 0 v=v(vddl_source)
+* full scale, trim 0, from a register on the logic supply that is loaded at 50 us
+vcode_load code_load 0 pwl(0 0 50u 0 50.003u 1)
+bcode code_source 0 v=v(code_load)*v(vddl_source)
 rcode0 code_source code0 1k
 rcode1 code_source code1 1k
 rcode2 code_source code2 1k

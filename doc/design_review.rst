@@ -87,3 +87,58 @@ Pump rise time, supply power, pump efficiency, the disturbance of VMID by the ga
 devices, the cancellation of the DAC between the phases, the trim coding, the settling of the copy branch within
 the gap, the sequencer's non-overlap and phase lengths, and power-up in either supply order were worked through
 and left as planned.
+
+Review of the changed plan
+--------------------------
+
+The first cuts of the blocks changed the plan: the pump bounds its charge in the transfer path instead of at the
+bottom plates, the level shifters rest in a defined state without VDDL, the mirrors gained shield devices and
+keepers, and the bridge limits its follower gates to the edges of the CE stacks. The changed plan was reviewed
+against the specification by one reader who had no part in it and who read only those two documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - The load was taken to swing 6 V in a phase (3.0 nC on 500 nF), so that WE would reach the floor of the sink
+       after 16 us and be pushed below ground at the anodic edge.
+     - none
+     - Wrong by a factor of 1000. 3.0 nC on 500 nF is 6 mV, so the pair needs about 0.6 V across the solution
+       resistance and the double layer adds only millivolts.
+     - Pulse bench, electrode levels through both phases.
+   * - A short stack that is closed while its electrode is forced to 2 x VDD through 1 kohm must sink 3.3 mA or more
+       with its upper gate on VDD. Two devices of 4 um put 4.7 to 5.0 V across the upper one.
+     - moderate
+     - Already in the circuit. The WE short and CE low stacks are 40 um devices of four fingers, which carry 8 mA
+       in triode with 0.55 to 0.65 V across the stack.
+     - Stress bench, short and idle states with either electrode forced.
+   * - With the pump off, a diode-connected PMOS of 2 to 50 um leaves VPUMP 0.75 to 1.05 V below VDD at ss and
+       -20 C, under the VDD - 0.7 V from which the high-side drivers are meant to come up off.
+     - moderate
+     - Already in the circuit. The hold device is 100 um wide and the pump block bench measured 0.33 to 0.49 V
+       below VDD at 16 uA over the three corners.
+     - Startup bench, VPUMP at the end of 200 us of idle at each corner.
+   * - One trim code per process corner would leave the 20-seed row with a 0.32 chance of every seed within
+       1.5%.
+     - moderate
+     - Already in the benches. The mismatch bench bisects the trim for each seed at 27 C and 3.3 V before it
+       measures the balance at the corner.
+     - Mismatch bench, 20 seeds at slow.
+   * - The DC steps of the trim force VPUMP from the bench in place of the pump's own output.
+     - note
+     - None. VPUMP is a pin of the macro, offered for the production tester's DC trim. The pump itself stays on
+       transistors in that bench, and the pulse that corrects the code, as well as every figure of the pulse
+       bench, runs with the pump working.
+     - Pulse bench.
+   * - The detector pull-up of the level shifters draws 74 to 180 nA, not 30 to 50 nA.
+     - note
+     - None needed. Fifteen shifters draw at most 2.7 uA, against a supply power limit of 3.2 mW.
+     - Level shifter block bench, static current.
+
+The pump's current limit, the trim and DAC arithmetic, start-up time, compliance on a resistive load, supply power,
+the pump's device voltages, the level shifter at 1.08 V, the sequencer's non-overlap and the CE one-shot were
+worked through and found sound.

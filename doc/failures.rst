@@ -58,6 +58,53 @@ Detector below ground on a fast VDD ramp
   the rest state was not forced until VDD reached about 2 V. A 40 fF gate capacitor to VDD now holds the node up.
   A first try of 230 fF stretched the time to rest after a loss of VDDL to 5 us.
 
+Bridge, midrail and high-side drivers
+-------------------------------------
+
+Highest-of selector collapsed with CE at VPUMP
+  A pair of PMOS selectors gated from each other opens when its two inputs are equal, so with CE switched to VPUMP
+  the divider drained HR by 0.8 V all through the cathodic phase. The VPUMP selector is now gated from VMID and
+  always conducts.
+
+Driver charge into VMID
+  The hold detector of the high-side driver sat on the Miller plateau drawing current, and with the bounded
+  turn-on it sent 5 pC into VMID at each CE high edge, moving VMID by 0.135 V. The detector is now a long-channel
+  pair powered from the latch output, and the divider is 400 kohm with 2 x 30 pF.
+
+Coupled latches overshot their rails
+  A coupled edge that agreed with the stored state kicked the latch nodes past their rails, to 6 to 8 V across a
+  device. The latches are now skewed to their off state, the CE low latch is kicked on one side only with a strong
+  clear device, and the CE high edge window is static logic with an rppd and cap_cmim one-shot.
+
+Cascoded current-mode shifter
+  A current-mode level shifter with a cascode gated from VDDF pulled its latch node to ground, 7 V across the
+  latch, because a cascode limits its source and not its drain. The coupled latches were kept.
+
+Follower gate before the switch conducts
+  Moving a stacked gate to its follower level before the switch of that stack conducted dragged the middle node
+  about 0.4 V past the reference, 4.0 to 4.5 V on the upper switch. A fixed RC delay worked at one corner only.
+  The follower select devices are now slow, and the CE keepers are released by the switch gate instead of the
+  enable.
+
+Floating keeper node
+  Keepers of two devices in series left their inner node floating while the stack was on, and junction leakage
+  pulled it 0.6 V below its rail, 4.2 to 4.4 V across a device. A parallel device gated by the on signal now ties
+  that node to the middle node.
+
+Driver hold path
+  The first hold path of the driver had a floating node at 4.15 V and a detector whose gate-drain capacitance
+  kicked it above VPUMP at turn-off. It is now a single hold device with the detector sourced from the latch
+  output and reset from the off side.
+
+CE high stack too small for 8 mA
+  With 30 and 60 um devices whose gates only reach VMID, the CE high stack could not carry 8 mA. It is now 100 and
+  90 um, with the replica diodes of the midrail at 10.8 um so the middle node stays near VMID.
+
+Larger kicks disturbed VMID
+  Coupling capacitors of 290 fF into a weaker latch made the drivers flip on slow edges, but moved VMID by 0.31 V
+  while a forced CE collapsed VPUMP. The couplings are back at 150 fF, so the drivers need input edges of about
+  10 ns or less at ff and 3.6 V, which the level shifters give.
+
 Benches
 -------
 
@@ -69,4 +116,9 @@ Sequencer held in reset
 No operating point with a free rail
   The first pulse run stopped in its operating point, where gmin and source stepping both failed, because the
   flying capacitors and the capacitively coupled latches have no defined DC state. Benches that leave VPUMP free
-  now raise the supplies from zero in the first 0.6 us, so that the run starts with everything off.
+  now raise the supplies from zero in the first 2.5 us, so that the run starts with everything off.
+
+Time step too small at a phase edge
+  The whole macro stopped with a time step too small at the supply node, at random edges and corners, with the
+  solver's gear integration. The benches now decouple VDD with 100 pF and VDDL with 20 pF, as the SoC's supply
+  network does, and run with gear integration at a relative tolerance of 3e-4.

@@ -1,6 +1,8 @@
 """Deck text for the command benches: the whole macro with its pins, load and stimuli."""
 
 RAMP = 2e-6
+LOADED = RAMP + 0.6e-6
+RESTING_HIGH = ("ce_low", "we_low")
 PINS = ("pump_en", "sink_en", "source_en", "ce_high", "ce_low", "we_low")
 MACRO = ("xdut vdd 0 vddl iref clk pump_en sink_en source_en ce_high ce_low we_low "
          "code3 code2 code1 code0 trim3 trim2 trim1 trim0 vpump we ce stimulator")
@@ -46,13 +48,20 @@ def supplies(ramp=False):
     ])
 
 
+def _loaded(level):
+    """A register on the logic supply that resets low and is loaded once that supply has settled."""
+    if not level:
+        return "0"
+    return f"pwl(0 0 {LOADED:g} 0 {LOADED + 3e-9:g} {{vddl}})"
+
+
 def static_word(code, trim):
     lines = []
     for bit, level in enumerate(code_bits(code)):
-        lines.append(f"vcode{bit} code{bit}_source 0 {{{level}*vddl}}")
+        lines.append(f"vcode{bit} code{bit}_source 0 {_loaded(level)}")
         lines.append(f"rcode{bit} code{bit}_source code{bit} 1k")
     for bit, level in enumerate(trim_bits(trim)):
-        lines.append(f"vtrim{bit} trim{bit}_source 0 {{{level}*vddl}}")
+        lines.append(f"vtrim{bit} trim{bit}_source 0 {_loaded(level)}")
         lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
     return "\n".join(lines)
 
@@ -82,10 +91,18 @@ def sequencer(model_path, start_time):
 
 
 def static_pins(levels):
-    """Pins held by piecewise-linear sources: levels maps a pin to [(time, 0 or 1), ...]."""
+    """Pins held by piecewise-linear sources: levels maps a pin to [(time, 0 or 1), ...]. The pins come from logic on
+    the logic supply, so an enable that starts high is low until that supply has settled. The shorts rest high in
+    their level shifters, so they may start high."""
     lines = []
     for pin in PINS:
-        points = levels[pin]
+        points = list(levels[pin])
+        if pin in RESTING_HIGH:
+            pass
+        elif points[0][1] and (len(points) < 2 or points[1][0] > LOADED):
+            points = [(0, 0), (LOADED, 1), *points[1:]]
+        elif points[0][1]:
+            raise ValueError(f"pin {pin} changes before the logic supply has settled")
         text = []
         for index, (moment, level) in enumerate(points):
             if index:

@@ -54,3 +54,19 @@ def test_static_pins_hold_each_level_until_its_edge():
     text = decks.static_pins({pin: [(0, 0), (1e-6, 1)] if pin == "sink_en" else [(0, 1)] for pin in decks.PINS})
     assert "vsink_en seq_sink_en 0 pwl(0 {0*vddl} 1e-06 {0*vddl} 1.003e-06 {1*vddl})" in text
     assert "vwe_low seq_we_low 0 pwl(0 {1*vddl})" in text
+
+
+def test_enables_that_start_high_wait_for_the_logic_supply():
+    levels = {pin: [(0, 0)] for pin in decks.PINS} | {"pump_en": [(0, 1)], "we_low": [(0, 1)]}
+    text = decks.static_pins(levels)
+    loaded = decks.LOADED
+    assert f"vpump_en seq_pump_en 0 pwl(0 {{0*vddl}} {loaded:g} {{0*vddl}} {loaded + 3e-9:g} {{1*vddl}})" in text
+    assert "vwe_low seq_we_low 0 pwl(0 {1*vddl})" in text
+    with pytest.raises(ValueError):
+        decks.static_pins(levels | {"sink_en": [(0, 1), (1e-6, 0)]})
+
+
+def test_code_bits_wait_for_the_logic_supply():
+    text = decks.static_word(1, 0)
+    assert f"vcode0 code0_source 0 pwl(0 0 {decks.LOADED:g} 0" in text
+    assert "vcode1 code1_source 0 0\n" in text

@@ -1,0 +1,113 @@
+Architecture
+============
+
+The macro drives a biphasic, charge-balanced current pulse of up to 150 uA into an electrode pair (WE, the working
+electrode, and CE, the counter electrode). It runs from one supply VDD of 3.0 to 3.6 V with a 1.08 to 1.32 V logic
+supply VDDL for its inputs, uses only sg13_hv MOS, cap_cmim and rppd, and makes its own rail VPUMP at about twice
+VDD. Every output stack is two devices high, and a self-adaption bias keeps every device within 3.9 V at 3.6 V.
+
+Current paths
+-------------
+
+In the cathodic phase the current runs from VPUMP through the CE high stack, CE, the load, WE, the WE sink stacked
+NMOS, the sink cascode and sink mirror to ground. In the anodic phase it runs from VPUMP through the source mirror
+and cascode, the WE source stacked PMOS, WE, the load, CE and the CE low stack to ground. The sink current is the
+DAC current times 5 x (192 + b)/200, where b = TRIM + 8 is the trim bank weight. The source current is the DAC
+current times a gain-1 copy times 5. The DAC therefore cancels between the phases, and the trim scales the sink
+alone.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - level_shifter
+     - VDDL to VDD. An inverter on VDDL, two input NMOS and a cross-coupled PMOS latch. A detector (an NMOS gated by
+       VDDL against a 0.3/250 um PMOS pull-up, 30 to 50 nA while VDDL is present) resets the latch while VDDL is
+       absent, so the output rests low. Delay 3 to 6 ns into 50 fF.
+   * - level_shifter_high
+     - The same, resting high. It serves WE_LOW and CE_LOW, so the electrodes stay shorted with every drive off
+       while VDDL is absent.
+   * - pump
+     - Clock gate (both bottom plates low while disabled), hard-switched bottom-plate drivers, cross-coupled NMOS
+       and PMOS pairs, flying capacitors of 2 x 150 pF and a storage capacitor of 150 pF. The charge of a
+       half-cycle is bounded in the transfer path: a PMOS limit of about 400 uA (36 times a threshold-referenced
+       bias of 10 uA that is on only while enabled) with a cascode in its own well feeds VPUMP from the internal
+       rail. PMOS devices gated by the internal rail precharge both flying capacitors to VDD while idle. A
+       diode-connected PMOS from VDD holds VPUMP 0.3 to 0.5 V below VDD while disabled.
+   * - dac
+     - IREF into a cascoded NMOS mirror (the pin sits at 0.9 to 1.15 V), a PMOS bias of five 2 uA units, and binary
+       PMOS cells of 1, 2, 4 and 8 units, cascoded and steered to the output or to ground, so they stay on.
+   * - sink_mirror
+     - NMOS cascode mirror with its taps near 0.25 V (an rppd drop between the cascode and mirror gates). Fixed
+       output of 192 of 200 fingers and a trim bank of 1, 2, 4 and 8 fingers, the top bit inverted. A shield NMOS
+       with its gate on VDD above the output cascode takes the drain swing, against impact ionization. The output
+       cascode gates are switched between their bias and ground by SINK_EN. Gain-1 copy branch of 120 um2 of gate,
+       on while PUMP_EN is high and SINK_EN low, with PMOS keepers holding the copy node at VDD while it is off.
+   * - source_mirror
+     - PMOS cascode mirror on VPUMP, gain 5. Its input diode takes the copy current through a diode-connected NMOS
+       shield and a stacked NMOS with its gate on VDD. The output cascode gate is switched between its bias and
+       VPUMP by the WE source high-side driver.
+   * - midrail
+     - Electrode copies clamped at VMID feed HR, the highest of VPUMP, WE and CE, through PMOS selectors (the VPUMP
+       selector is gated from VMID so it always conducts). A divider of 2 x 200 kohm rppd with a replica PMOS diode
+       on each side of VMID, and 2 x 30 pF of cap_cmim, gives VMID = HR/2 and, at the foot of the lower diode,
+       VMIDF = VMID - VSG. VDDF = VDD + VGS comes from an NMOS diode onto VDD fed with about 5 uA from HR.
+   * - high_side_driver
+     - 150 fF couplings into a weak latch between VMID and VPUMP, skewed to its off state, so it powers up and
+       re-enables off at any VPUMP from VDD - 0.7 V up. Fast PMOS turn-off, bounded turn-on through a long NMOS, and
+       a hold at VMID once the switch is fully on. Two copies, CE high and WE source.
+   * - hbridge
+     - WE sink stacked NMOS, WE source stacked PMOS, WE short and CE low NMOS switch stacks, CE high PMOS switch
+       stack, electrode sensing, stacked-gate selection, keepers, n-well selectors and the bounded turn-on of the CE
+       switches (216 fF Miller capacitors from CE onto the CE high and CE low switch gates).
+   * - core
+     - hbridge, sink_mirror, source_mirror and midrail: the part that is drawn.
+   * - stimulator
+     - The top netlist with the pins, fifteen level shifters, the pump, the DAC, two high-side drivers, the core and
+       estimated wire loads.
+
+Self-adaption bias
+------------------
+
+NMOS stacks take VDD as their mid reference and PMOS stacks take VMID. Each electrode has a high copy (the
+electrode clamped from below at VMID) and a low copy (clamped from above at VDD), read by gates only. A stacked gate
+rests at its reference. While its stack is commanded on and its electrode lies beyond the reference, the gate moves
+to the follower level (VDDF for NMOS, VMIDF for PMOS), so that the middle node sits at the reference. For the CE high
+stack the follower is allowed only for about 0.6 us after CE_HIGH rises (an rppd and cap_cmim one-shot), which
+covers the slowest edge, and for the CE low stack only until CE has crossed the reference (a latch set by the
+enable edge and cleared by the sensing). The WE sink and WE source stacks keep the follower through their phases.
+The WE short stack's gate stays on VDD, because the short only closes with WE near ground.
+
+Keepers tie the middle node of every stack to its reference while the stack is off and its electrode lies beyond
+the reference. The CE keepers are released by the switch gate rather than by the enable, so the middle node is held
+until the switch conducts. A parallel device ties each keeper's inner node to the middle node while the stack
+conducts. Each stacked PMOS has its own n-well, selected to the higher of its source and drain. The CE switch gates
+are driven through bounded currents with Miller capacitors from CE, so CE slews at 40 to 60 V/us at a phase edge.
+
+Sequencer
+---------
+
+The sequencer (rtl/sequencer.sv, clk, rst_n, start; busy and six enables) idles with WE_LOW and CE_LOW high. A
+start raises PUMP_EN, waits 80 cycles of the 10 MHz clock, releases the short for one cycle, runs 200 cycles
+cathodic (SINK_EN, CE_HIGH), 50 cycles open, 200 cycles anodic (SOURCE_EN, CE_LOW), one open cycle, and shorts the
+electrodes again with PUMP_EN low. Every enable rises one cycle after its opposite fell. All outputs are registers.
+In benches it runs in ngspice's d_cosim under Icarus with its clock inside the digital domain.
+
+Trim
+----
+
+The production trim runs at 27 C and 3.3 V at the corner's process. It bisects the trim code on the DC balance of
+source and sink at full scale (short transients with static pins, VPUMP forced at 2 x VDD - 0.25 V, WE held at
+2 x VDD - 0.95 V in the cathodic state and 0.7 V in the anodic), takes the DC charge of one step over 20 us, runs
+one pulse at that code, and corrects the code by the net charge over the step charge, rounded.
+
+Supply sequence
+---------------
+
+VDDL may rise after VDD and fall before it. While it is absent every enable rests off and both shorts rest on.
+With the pump off, VPUMP sits 0.3 to 0.5 V below VDD, VMID at half of it, and the NMOS stacked gates rest on VDD.
