@@ -59,8 +59,8 @@ def figures(wave, vddl):
         "i_anod_ua": -measure.middle_mean(time, load, windows["anodic"]["enable"], 10e-6) * 1e6,
     }
     power = -(wave["v(vdd)"] * wave["i(vsupply)"] + wave["v(vddl)"] * wave["i(vlogic)"])
-    rail = wave["v(vpump)"] * wave["@r.xdut.rrail[i]"]
-    pump = wave["v(vdd)"] * wave["@r.xdut.rpump_supply[i]"]
+    rail = wave["v(vpump)"] * wave["i(@r.xdut.rrail[i])"]
+    pump = wave["v(vdd)"] * wave["i(@r.xdut.rpump_supply[i])"]
     phases = {name: measure.mean(time, power, *window["enable"]) for name, window in windows.items()}
     worse, result["supply_mw"] = measure.worst(phases)
     result["supply_mw"] *= 1e3

@@ -35,22 +35,41 @@ def failures(log):
     return found
 
 
+# Integration settings tried in turn when a run stops with a time step too small. The macro's coupled latches
+# flip within a few ps, and a run can stop at such an edge under one setting and pass under another.
+FALLBACKS = ("", ".options method=trap", ".options method=gear trtol=1", ".options method=trap trtol=1")
+STEP_FAILURE = re.compile(r"timestep too small", re.I)
+
+
 def run(deck, folder, name):
-    """Write deck as NAME.sp in folder, run it there and return (log text, CPU seconds)."""
+    """Write deck as NAME.sp in folder, run it there and return (log text, CPU seconds). A run that stops with a
+    time step too small is repeated with the next setting of FALLBACKS, written before the deck's .control; every
+    attempt keeps its deck and log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited {done.returncode} on {path}")
-    if bad := failures(log):
-        raise SpiceError(f"ngspice failed on {path}: {bad[0]}")
-    return log, seconds
+    if "\n.control" not in deck:
+        raise SpiceError(f"the deck {name} has no .control section")
+    seconds = 0.0
+    for attempt, options in enumerate(FALLBACKS):
+        stem = name if not attempt else f"{name}.retry{attempt}"
+        path = folder / f"{stem}.sp"
+        text = deck.replace("\n.control", f"\n{options}\n.control", 1) if options else deck
+        path.write_text(text if text.endswith("\n") else text + "\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        seconds += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        log = done.stdout + done.stderr
+        (folder / f"{stem}.log").write_text(log)
+        bad = failures(log)
+        if bad and STEP_FAILURE.search(bad[0]) and attempt + 1 < len(FALLBACKS):
+            print(f"note: {path.name} stopped with a time step too small; repeated with {FALLBACKS[attempt + 1]}")
+            continue
+        if done.returncode != 0:
+            raise SpiceError(f"ngspice exited {done.returncode} on {path}")
+        if bad:
+            raise SpiceError(f"ngspice failed on {path}: {bad[0]}")
+        return log, seconds
+    raise SpiceError(f"no setting completed {name}")
 
 
 def link_model(folder, model):

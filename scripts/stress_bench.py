@@ -16,12 +16,12 @@ import stress
 
 STATES = (  # name, length in us, pins high
     ("idle_pump_off", 5, ("we_low", "ce_low")),
-    ("idle_pump_on", 8, ("pump_en", "we_low", "ce_low")),
-    ("cathodic", 6, ("pump_en", "sink_en", "ce_high")),
-    ("gap", 6, ("pump_en",)),
-    ("anodic", 6, ("pump_en", "source_en", "ce_low")),
-    ("short", 6, ("pump_en", "we_low", "ce_low")),
-    ("idle_after", 6, ("we_low", "ce_low")),
+    ("idle_pump_on", 6, ("pump_en", "we_low", "ce_low")),
+    ("cathodic", 4.5, ("pump_en", "sink_en", "ce_high")),
+    ("gap", 4.5, ("pump_en",)),
+    ("anodic", 4.5, ("pump_en", "source_en", "ce_low")),
+    ("short", 4.5, ("pump_en", "we_low", "ce_low")),
+    ("idle_after", 4.5, ("we_low", "ce_low")),
 )
 EDGE = 100e-9
 SETTLE = 0.5e-6

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import compliance_post
+import compliance_bench
 import pulse_bench
 import stress_bench
 
@@ -24,8 +24,8 @@ def pulse_wave(cathodic=150e-6, anodic=150e-6):
         "v(vddl)": np.full_like(time, 1.2),
         "i(vlogic)": np.zeros_like(time),
         "v(vpump)": np.full_like(time, 6.0),
-        "@r.xdut.rrail[i]": np.full_like(time, 0.2e-3),
-        "@r.xdut.rpump_supply[i]": np.full_like(time, 0.5e-3),
+        "i(@r.xdut.rrail[i])": np.full_like(time, 0.2e-3),
+        "i(@r.xdut.rpump_supply[i])": np.full_like(time, 0.5e-3),
     }
 
 
@@ -65,12 +65,12 @@ def test_pulse_figures_need_every_vector():
 
 
 def compliance_wave(knee_cathodic, knee_anodic):
-    time = np.arange(0, 117e-6, 10e-9)
-    ramp = np.interp(time, [0, 10e-6, 60e-6, 62e-6, 63e-6, 66e-6, 116e-6, 117e-6], [0, 0, 6.6, 6.6, 0, 0, -6.6, -6.6])
+    time = np.arange(0, 87e-6, 10e-9)
+    ramp = np.interp(time, [0, 10e-6, 45e-6, 47e-6, 48e-6, 51e-6, 86e-6, 87e-6], [0, 0, 6.6, 6.6, 0, 0, -6.6, -6.6])
     pair = 0.6 + np.abs(ramp)
-    knee = np.where(time < 63e-6, knee_cathodic, knee_anodic)
+    knee = np.where(time < 48e-6, knee_cathodic, knee_anodic)
     size = np.where(pair < knee, 150e-6, np.maximum(0, 150e-6 * (1 - (pair - knee))))
-    cathodic = time < 63e-6
+    cathodic = time < 48e-6
     return {
         "time": time,
         "i(vload)": np.where(cathodic, size, -size),
@@ -80,10 +80,10 @@ def compliance_wave(knee_cathodic, knee_anodic):
 
 
 def test_compliance_of_known_knees_in_both_phases():
-    result = compliance_post.figures(compliance_wave(5.0, 4.0))
+    result = compliance_bench.figures(compliance_wave(5.0, 4.0))
     assert 4.95 <= result["cathodic_v"] < 5.05
     assert 3.95 <= result["anodic_v"] < 4.05
-    result = compliance_post.figures(compliance_wave(4.0, 5.0))
+    result = compliance_bench.figures(compliance_wave(4.0, 5.0))
     assert 3.95 <= result["cathodic_v"] < 4.05
     assert 4.95 <= result["anodic_v"] < 5.05
 
@@ -109,11 +109,11 @@ def test_stress_forcing_reaches_twice_the_supply_in_every_state():
 
 
 def startup_wave(rise_us=0.8):
-    time = np.linspace(0, 440e-6, 8801)
-    pump = np.where(((time > 260.1e-6) & (time < 313.3e-6)) | ((time > 330.1e-6) & (time < 383.3e-6)), 1.2, 0.0)
+    time = np.linspace(0, 420e-6, 8401)
+    pump = np.where(((time > 260.1e-6) & (time < 313.3e-6)) | ((time > 320.1e-6) & (time < 373.3e-6)), 1.2, 0.0)
     sink = np.where((time > 268.2e-6) & (time < 288.2e-6), 1.2, 0.0)
     rail = np.full_like(time, 2.7)
-    for start in (260.1e-6, 330.1e-6):
+    for start in (260.1e-6, 320.1e-6):
         inside = time >= start
         rail[inside] = np.minimum(6.6, 2.7 + (time[inside] - start) / (rise_us * 1e-6) * (0.9 * 6.6 - 2.7))
     load = np.where((time > 100e-6) & (time < 101e-6), 2e-6, 0.0)
@@ -149,3 +149,53 @@ def test_shim_step_back_is_the_only_error_let_through():
     assert spicerun.failures(log) == []
     assert spicerun.failures(log + "Error: no such vector v(x)\n") == ["Error: no such vector v(x)"]
     assert spicerun.failures("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
+
+
+def test_a_run_stopped_by_its_time_step_is_repeated_with_another_setting(tmp_path, monkeypatch):
+    import subprocess
+
+    import spicerun
+
+    calls = []
+
+    def fake(argv, cwd, capture_output, text):
+        calls.append((cwd / argv[-1]).read_text())
+        log = "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n" if len(calls) == 1 else "done\n"
+        return subprocess.CompletedProcess(argv, 0, log, "")
+
+    monkeypatch.setattr(spicerun.subprocess, "run", fake)
+    log, _ = spicerun.run("* deck\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n", tmp_path, "case")
+    assert log == "done\n"
+    assert len(calls) == 2
+    assert ".options method=trap\n.control" in calls[1]
+    assert (tmp_path / "case.retry1.log").exists()
+
+
+def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
+    import subprocess
+
+    import spicerun
+
+    calls = []
+
+    def fake(argv, cwd, capture_output, text):
+        calls.append(argv)
+        return subprocess.CompletedProcess(argv, 0, "Error: unknown subckt\n", "")
+
+    monkeypatch.setattr(spicerun.subprocess, "run", fake)
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.run("* deck\n.control\n.endc\n", tmp_path, "case")
+    assert len(calls) == 1
+
+
+def test_every_setting_stopping_fails(tmp_path, monkeypatch):
+    import subprocess
+
+    import spicerun
+
+    def fake(argv, cwd, capture_output, text):
+        return subprocess.CompletedProcess(argv, 0, "Timestep too small\n", "")
+
+    monkeypatch.setattr(spicerun.subprocess, "run", fake)
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.run("* deck\n.control\n.endc\n", tmp_path, "case")

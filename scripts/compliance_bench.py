@@ -1,0 +1,53 @@
+"""Compliance bench: the deck benches/compliance.sp holds each phase while a source in series with the load ramps
+the pair voltage. The figures are cycle means of the pair voltage and the phase current, and the largest pair
+voltage at which the current stays within 2% of its value at 1 V."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure
+import rawfile
+import spicerun
+
+PERIOD = 200e-9
+RAMPS = {"cathodic": (10e-6, 45e-6, 1), "anodic": (51e-6, 86e-6, -1)}
+
+
+def figures(wave):
+    time, current = wave["time"], wave["i(vload)"]
+    pair = wave["v(ce)"] - wave["v(we)"]
+    result = {}
+    for phase, (start, stop, sign) in RAMPS.items():
+        voltages = measure.cycle_means(time, sign * pair, start, stop, PERIOD)
+        currents = measure.cycle_means(time, sign * current, start, stop, PERIOD)
+        result[f"{phase}_v"] = measure.compliance(voltages, currents)
+        result[f"{phase}_current_ua"] = float(currents[:5].mean()) * 1e6
+    return result
+
+
+def deck(root, setup):
+    text = (Path(root) / "benches" / "compliance.sp").read_text()
+    include = ".include ../cells/stimulator.spice"
+    if include not in text:
+        raise spicerun.SpiceError("benches/compliance.sp lacks its include of the macro")
+    lines = f'.include "{setup["SIGNOFF_HEADER"]}"\n.include "{setup["SIGNOFF_NETLIST"]}"\n.include "{root}/cells/stimulator.spice"'
+    return text.replace(include, lines)
+
+
+def main():
+    setup = spicerun.environment()
+    folder = Path(setup["SIGNOFF_DIR"])
+    log, seconds = spicerun.run(deck(Path.cwd(), setup), folder, "compliance")
+    for name, value in figures(rawfile.last(folder / "compliance.raw")).items():
+        print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SpiceError, measure.MeasureError, rawfile.RawError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
