@@ -105,6 +105,13 @@ Larger kicks disturbed VMID
   while a forced CE collapsed VPUMP. The couplings are back at 150 fF, so the drivers need input edges of about
   10 ns or less at ff and 3.6 V, which the level shifters give.
 
+Anodic current dip at the VMID crossing
+  On the compliance bench the anodic current falls by up to 6% while WE rises through VMID (pair voltage 2.2 to
+  3.8 V at typical). There the gate of the WE source stacked PMOS hands over from its follower level, switched
+  through a device gated by the WE low copy, to its rest level, switched by the inverted low copy, and for a
+  while neither holds it. Above 3.8 V the current is back within 2% up to 6.0 V. Not mended yet; the anodic
+  compliance row is open.
+
 Benches
 -------
 
@@ -122,3 +129,10 @@ Time step too small at a phase edge
   The whole macro stopped with a time step too small at the supply node, at random edges and corners, with the
   solver's gear integration. The benches now decouple VDD with 100 pF and VDDL with 20 pF, as the SoC's supply
   network does, and run with gear integration at a relative tolerance of 3e-4.
+
+Time step too small while the logic supply rises
+  Runs stopped when an input of a level shifter rose together with VDDL, or sat high while VDDL rose, with the
+  VDDL detector releasing in all fifteen shifters at once. The benches now load the code, trim and enable
+  registers only once VDDL has settled, as logic that resets low does, and a run that still stops is repeated with
+  trapezoidal integration and then with a tighter truncation tolerance. Three mismatch samples still stop at the
+  first time point under every setting. Not mended yet; the mismatch row is open.

@@ -27,22 +27,11 @@ def figures(wave):
     return result
 
 
-def deck(root, setup):
-    text = (Path(root) / "benches" / "compliance.sp").read_text()
-    include = ".include ../cells/stimulator.spice"
-    if include not in text:
-        raise spicerun.SpiceError("benches/compliance.sp lacks its include of the macro")
-    lines = f'.include "{setup["SIGNOFF_HEADER"]}"\n.include "{setup["SIGNOFF_NETLIST"]}"\n.include "{root}/cells/stimulator.spice"'
-    return text.replace(include, lines)
-
-
 def main():
     setup = spicerun.environment()
     folder = Path(setup["SIGNOFF_DIR"])
-    log, seconds = spicerun.run(deck(Path.cwd(), setup), folder, "compliance")
-    for name, value in figures(rawfile.last(folder / "compliance.raw")).items():
-        print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {seconds:.1f}")
+    log, seconds = spicerun.run(spicerun.from_template(Path.cwd(), "compliance", setup), folder, "compliance")
+    spicerun.report(figures(rawfile.last(folder / "compliance.raw")), seconds)
 
 
 if __name__ == "__main__":

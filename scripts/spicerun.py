@@ -82,3 +82,24 @@ def link_model(folder, model):
     place.unlink(missing_ok=True)
     place.symlink_to(model)
     return "./sequencer.vvp"
+
+
+def from_template(root, name, setup, replacements=()):
+    """The plain deck benches/NAME.sp with its include of the macro replaced by the signoff run's header, cell
+    netlist and the macro's upper levels, and each (old, new) of replacements made."""
+    text = (Path(root) / "benches" / f"{name}.sp").read_text()
+    include = ".include ../cells/stimulator.spice"
+    for old, _ in ((include, None), *replacements):
+        if old not in text:
+            raise SpiceError(f"benches/{name}.sp lacks {old}")
+    lines = f'.include "{setup["SIGNOFF_HEADER"]}"\n.include "{setup["SIGNOFF_NETLIST"]}"\n.include "{root}/cells/stimulator.spice"'
+    text = text.replace(include, lines)
+    for old, new in replacements:
+        text = text.replace(old, new)
+    return text
+
+
+def report(figures, seconds):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {seconds:.1f}")

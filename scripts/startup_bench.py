@@ -15,15 +15,6 @@ IDLE_END = 259e-6
 LOGIC_LOSS = (375e-6, 420e-6)
 
 
-def deck(root, setup, model):
-    text = (Path(root) / "benches" / "startup.sp").read_text()
-    include = ".include ../cells/stimulator.spice"
-    if include not in text or "$ROOT/build/sequencer_cosim.vvp" not in text:
-        raise spicerun.SpiceError("benches/startup.sp lacks its include of the macro or its sequencer model")
-    lines = f'.include "{setup["SIGNOFF_HEADER"]}"\n.include "{setup["SIGNOFF_NETLIST"]}"\n.include "{root}/cells/stimulator.spice"'
-    return text.replace(include, lines).replace("$ROOT/build/sequencer_cosim.vvp", model)
-
-
 def figures(wave, vdd, vddl):
     time, level = wave["time"], vddl / 2
     rail = 0.9 * 2 * vdd
@@ -45,11 +36,10 @@ def main():
     root = Path.cwd()
     folder = Path(setup["SIGNOFF_DIR"])
     model = spicerun.link_model(folder, root / "build" / "sequencer_cosim.vvp")
-    log, seconds = spicerun.run(deck(root, setup, model), folder, "startup")
+    deck = spicerun.from_template(root, "startup", setup, (("$ROOT/build/sequencer_cosim.vvp", model),))
+    log, seconds = spicerun.run(deck, folder, "startup")
     result = figures(rawfile.last(folder / "startup.raw"), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"]))
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {seconds:.1f}")
+    spicerun.report(result, seconds)
 
 
 if __name__ == "__main__":

@@ -199,3 +199,19 @@ def test_every_setting_stopping_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spicerun.subprocess, "run", fake)
     with pytest.raises(spicerun.SpiceError):
         spicerun.run("* deck\n.control\n.endc\n", tmp_path, "case")
+
+
+def test_template_takes_the_run_header_and_netlist(tmp_path):
+    import spicerun
+
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "case.sp").write_text("* case\n.include ../cells/stimulator.spice\nx1 a b $ROOT/model\n")
+    setup = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
+    text = spicerun.from_template(tmp_path, "case", setup, (("$ROOT/model", "./model"),))
+    assert '.include "/run/header.spice"\n.include "/run/cells.spice"\n' in text
+    assert f'.include "{tmp_path}/cells/stimulator.spice"' in text
+    assert "x1 a b ./model" in text
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.from_template(tmp_path, "case", setup, (("$ROOT/other", "x"),))
+    with pytest.raises(OSError):
+        spicerun.from_template(tmp_path, "missing", setup)
