@@ -58,6 +58,12 @@ Detector below ground on a fast VDD ramp
   the rest state was not forced until VDD reached about 2 V. A 40 fF gate capacitor to VDD now holds the node up.
   A first try of 230 fF stretched the time to rest after a loss of VDDL to 5 us.
 
+Level shifter load past its rail
+  In the whole macro at 3.6 V the PMOS loads of the clock and pump-enable level shifters see 4.0 V (typical) and
+  3.94 V (fast) from drain to source through the whole pulse, against the 3.9 V limit, so an output node swings
+  about 0.4 V past its rail. The block bench of the shifter, with a 50 fF load, did not show it. Not mended yet;
+  the stress row is open.
+
 Bridge, midrail and high-side drivers
 -------------------------------------
 
