@@ -1,14 +1,20 @@
 PYTHON ?= python3
 CONFIG := signoff/stimulator.toml
 SEQUENCER := build/sequencer_cosim.vvp
+# phases of 4 us and a gap of 2 us, for the stress bench, whose figures come from the edges and not the charge
+SEQUENCER_BRIEF := build/sequencer_brief.vvp
 
 .PHONY: all setup test pulse signoff clean
 
-all: $(SEQUENCER)
+all: $(SEQUENCER) $(SEQUENCER_BRIEF)
 
 $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+$(SEQUENCER_BRIEF): rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Psequencer_cosim.PHASE_CYCLES=40 -Psequencer_cosim.GAP_CYCLES=20 -o $@ $^
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy

@@ -2,7 +2,10 @@
 
 // The 10 MHz clock runs here, inside the digital domain, so that only the
 // enables' few edges reach the analog solver.
-module sequencer_cosim (
+module sequencer_cosim #(
+  parameter int PHASE_CYCLES = 200,
+  parameter int GAP_CYCLES   = 50
+) (
   input  logic [1:0] control,
   output logic [6:0] enables
 );
@@ -11,7 +14,10 @@ module sequencer_cosim (
 
   always #50 clk = ~clk;
 
-  sequencer sequencer (
+  sequencer #(
+    .PHASE_CYCLES(PHASE_CYCLES),
+    .GAP_CYCLES  (GAP_CYCLES)
+  ) sequencer (
     .clk      (clk),
     .rst_n    (control[0]),
     .start    (control[1]),

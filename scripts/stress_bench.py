@@ -110,7 +110,7 @@ def pulse_deck(setup, nodes, model):
         "set filetype=binary",
         *save_lines(nodes),
         "save v(seq_pump_en) v(seq_sink_en) v(seq_source_en) v(seq_we_low)",
-        "tran 5n 62u 0 10n",
+        "tran 5n 25u 0 10n",
         "write stress.raw",
         "quit",
         ".endc",
@@ -150,7 +150,7 @@ def main():
     results, cpu = {}, 0.0
 
     run = folder / "pulse"
-    model = spicerun.link_model(run, root / "build" / "sequencer_cosim.vvp")
+    model = spicerun.link_model(run, root / "build" / "sequencer_brief.vvp")
     log, seconds = spicerun.run(pulse_deck(setup, nodes, model), run, "stress")
     cpu += seconds
     wave = rawfile.last(run / "stress.raw")

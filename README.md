@@ -53,7 +53,8 @@ from up to 2.2% untrimmed.
 
 A pulse transient of the whole macro (58 us with the pump clock running) takes about 1,900 s of CPU time on the
 schematic at typical, with about 90,000 time points. The pulse bench at slow runs two of them after the DC trim.
-The whole sign-off took CI_TIME on 8 cores.
+The one whole sign-off run of this commit's benches on 8 cores was stopped after about 80 minutes, before its
+stress and startup benches had finished, so the whole run takes longer than that, far over the 30-minute aim.
 
 ## Pins
 
