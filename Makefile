@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/stimulator.toml
 SEQUENCER := build/sequencer_cosim.vvp
-# phases of 4 us and a gap of 2 us, for the stress bench, whose figures come from the edges and not the charge
+# phases of 4 us and a gap of 2 us, for the stress and startup benches, whose figures do not come from the phase charge
 SEQUENCER_BRIEF := build/sequencer_brief.vvp
 
 .PHONY: all setup test pulse signoff clean

@@ -25,18 +25,18 @@ rtrim3 trim3 0 1k
 
 * pump clock, gated by the system outside the two pulses
 vclock clk_run 0 pulse(0 1 255u 3n 3n 97n 200n)
-vclock_gate clk_gate 0 pwl(0 0 254u 0 254.01u 1 375u 1 375.01u 0)
+vclock_gate clk_gate 0 pwl(0 0 254u 0 254.01u 1 345u 1 345.01u 0)
 bclock_raw clk_raw 0 v=v(clk_run)*v(clk_gate)
 bclock clk_source 0 v=v(clk_raw)*v(vddl_source)
 rclock clk_source clk 100
 
-* sequencer on the logic supply: reset until 60 us, starts at 260 and 320 us
+* sequencer on the logic supply with phases of 4 us: reset until 60 us, starts at 260 and 320 us
 vreset reset_raw 0 pwl(0 0 60u 0 60.003u 1)
 vstart start_raw 0 pwl(0 0 260u 0 260.003u 1 260.2u 1 260.203u 0 320u 0 320.003u 1 320.2u 1 320.203u 0)
 abridge_in [start_raw reset_raw] [start_bit reset_bit] bridge_in
 .model bridge_in adc_bridge(in_low=0.3 in_high=0.7)
 asequencer [start_bit reset_bit] [busy_bit pump_bit sink_bit source_bit ce_high_bit ce_low_bit we_low_bit] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim.vvp"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_brief.vvp"]
 abridge_out [busy_bit pump_bit sink_bit source_bit ce_high_bit ce_low_bit we_low_bit]
 + [busy_raw pump_raw sink_raw source_raw ce_high_raw ce_low_raw we_low_raw] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high=1 t_rise=3n t_fall=3n)

@@ -31,18 +31,18 @@ figure that this run did not reach before the session closed; those rows are ope
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Phase charge error, whole macro (pulse) | at most 5% | 0.57% | SLOW_ERR | 1.11% |
-| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA | SLOW_I | 151.2 uA |
-| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.165% | SLOW_MM | 0.263% |
+| Phase charge error, whole macro (pulse) | at most 5% | 0.57% | - | 1.11% |
+| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA | - | 151.2 uA |
+| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.165% | - | 0.263% |
 | Supply power, worse phase (pulse) | at most 3.2 mW | 1.67 mW | | 1.89 mW |
 | Pump efficiency (pulse) | at least 65% (stretch) | 82.0% | | 80.8% |
-| Trim code found (pulse) | | 0 | SLOW_CODE | 0 |
+| Trim code found (pulse) | | 0 | - | 0 |
 | Cathodic compliance (compliance) | at least 4.5 V | 6.12 V | - | 6.71 V |
 | Anodic compliance (compliance) | at least 4.5 V | 2.56 V, unmet | - | 2.95 V, unmet |
 | Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.27% worst of 17; 3 seeds did not run | |
 | Largest device voltage at 3.6 V, unforced pulse (stress) | at most 3.9 V | 4.02 V, unmet | - | 3.94 V, unmet |
-| Pump rise to 90% (startup) | at most 5 us | RISE_T | RISE_S | RISE_F |
-| Stray charge up to the first phase (startup) | at most 3 pC | STRAY_T | STRAY_S | STRAY_F |
+| Pump rise to 90% (startup) | at most 5 us | - | - | - |
+| Stray charge up to the first phase (startup) | at most 3 pC | - | - | - |
 
 The level shifters' PMOS loads see 4.0 V from drain to source at 3.6 V, so an output swings about 0.4 V past
 its rail; that row is open too. The anodic current dips by up to 6% while WE crosses VMID (pair voltage 2.2 to 3.8 V at typical), where the WE
@@ -52,7 +52,9 @@ point under every integration setting, so that row is open as well. The other 17
 from up to 2.2% untrimmed.
 
 A pulse transient of the whole macro (58 us with the pump clock running) takes about 1,900 s of CPU time on the
-schematic at typical, with about 90,000 time points. The pulse bench at slow runs two of them after the DC trim.
+schematic at typical, with about 90,000 time points. The pulse bench at slow and fast runs two of them after the
+DC trim (3,750 s of CPU at fast, cpu_s of the pulse bench); the slow one had not finished after 90 minutes on a
+loaded machine. The stress and startup benches therefore run the same sequencer with phases of 4 us.
 The one whole sign-off run of this commit's benches on 8 cores was stopped after about 80 minutes, before its
 stress and startup benches had finished, so the whole run takes longer than that, far over the 30-minute aim.
 
