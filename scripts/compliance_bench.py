@@ -35,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SpiceError, measure.MeasureError, rawfile.RawError, KeyError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.guard(main, measure.MeasureError, rawfile.RawError)

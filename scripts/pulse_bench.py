@@ -126,8 +126,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SpiceError, measure.MeasureError, rawfile.RawError, trim.TrimError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.guard(main, measure.MeasureError, rawfile.RawError, trim.TrimError)

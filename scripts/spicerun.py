@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -103,3 +104,12 @@ def report(figures, seconds):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"cpu_s = {seconds:.1f}")
+
+
+def guard(main, *errors):
+    """Run a bench's main and exit non-zero, with the reason on stderr, on any of these errors or a SpiceError."""
+    try:
+        main()
+    except (SpiceError, KeyError, OSError, *errors) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -215,3 +215,18 @@ def test_template_takes_the_run_header_and_netlist(tmp_path):
         spicerun.from_template(tmp_path, "case", setup, (("$ROOT/other", "x"),))
     with pytest.raises(OSError):
         spicerun.from_template(tmp_path, "missing", setup)
+
+
+def test_guard_turns_a_bench_error_into_a_failed_exit(capsys):
+    import measure
+    import spicerun
+
+    def broken():
+        raise measure.MeasureError("no crossing")
+
+    with pytest.raises(SystemExit) as stop:
+        spicerun.guard(broken, measure.MeasureError)
+    assert stop.value.code == 1
+    assert "no crossing" in capsys.readouterr().err
+    with pytest.raises(ZeroDivisionError):
+        spicerun.guard(lambda: 1 / 0, measure.MeasureError)
