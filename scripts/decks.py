@@ -97,12 +97,10 @@ def static_pins(levels):
     lines = []
     for pin in PINS:
         points = list(levels[pin])
-        if pin in RESTING_HIGH:
-            pass
-        elif points[0][1] and (len(points) < 2 or points[1][0] > LOADED):
+        if points[0][1] and pin not in RESTING_HIGH:
+            if len(points) > 1 and points[1][0] <= LOADED:
+                raise ValueError(f"pin {pin} changes before the logic supply has settled")
             points = [(0, 0), (LOADED, 1), *points[1:]]
-        elif points[0][1]:
-            raise ValueError(f"pin {pin} changes before the logic supply has settled")
         text = []
         for index, (moment, level) in enumerate(points):
             if index:

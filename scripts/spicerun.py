@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import decks
+
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                     r"no such command|unable to open|could not find|undefined parameter|^too (few|many) parameters", re.I | re.M)
 
@@ -93,8 +95,7 @@ def from_template(root, name, setup, replacements=()):
     for old, _ in ((include, None), *replacements):
         if old not in text:
             raise SpiceError(f"benches/{name}.sp lacks {old}")
-    lines = f'.include "{setup["SIGNOFF_HEADER"]}"\n.include "{setup["SIGNOFF_NETLIST"]}"\n.include "{root}/cells/stimulator.spice"'
-    text = text.replace(include, lines)
+    text = text.replace(include, decks.head(setup["SIGNOFF_HEADER"], setup["SIGNOFF_NETLIST"], root))
     for old, new in replacements:
         text = text.replace(old, new)
     return text
