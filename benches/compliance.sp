@@ -26,24 +26,24 @@ rtrim3 trim3 0 1k
 vclock clk_source 0 pulse(0 {vddl} 2.5u 3n 3n 97n 200n)
 rclock clk_source clk 100
 
-* phases held by the pins: cathodic 8.1 to 47 us, anodic 49.1 to 87 us
+* phases held by the pins: cathodic 8.1 to 32 us, anodic 34.1 to 57 us
 vpump_en pump_en_source 0 pwl(0 0 2.6u 0 2.603u {vddl})
 rpump_en pump_en_source pump_en 1k
 vwe_low we_low_source 0 pwl(0 {vddl} 8u {vddl} 8.003u 0)
 rwe_low we_low_source we_low 1k
-vce_low ce_low_source 0 pwl(0 {vddl} 8u {vddl} 8.003u 0 49.1u 0 49.103u {vddl})
+vce_low ce_low_source 0 pwl(0 {vddl} 8u {vddl} 8.003u 0 34.1u 0 34.103u {vddl})
 rce_low ce_low_source ce_low 1k
-vsink sink_source 0 pwl(0 0 8.1u 0 8.103u {vddl} 47u {vddl} 47.003u 0)
+vsink sink_source 0 pwl(0 0 8.1u 0 8.103u {vddl} 32u {vddl} 32.003u 0)
 rsink sink_source sink_en 1k
-vce_high ce_high_source 0 pwl(0 0 8.1u 0 8.103u {vddl} 47u {vddl} 47.003u 0)
+vce_high ce_high_source 0 pwl(0 0 8.1u 0 8.103u {vddl} 32u {vddl} 32.003u 0)
 rce_high ce_high_source ce_high 1k
-vsource source_source 0 pwl(0 0 49.1u 0 49.103u {vddl})
+vsource source_source 0 pwl(0 0 34.1u 0 34.103u {vddl})
 rsource source_source source_en 1k
 
 * load with a ramp in series that raises the pair voltage in either phase
 vload ce load_ce 0
 rsolution load_ce load_ramp 4k
-vramp load_ramp load_layer pwl(0 0 10u 0 45u {2*vdd} 47u {2*vdd} 48u 0 51u 0 86u {-2*vdd})
+vramp load_ramp load_layer pwl(0 0 10u 0 30u {2*vdd} 32u {2*vdd} 33u 0 36u 0 56u {-2*vdd})
 cdouble load_layer we 500n
 rfaradaic load_layer we 10meg
 cwe we 0 2p
@@ -55,7 +55,7 @@ xdut vdd 0 vddl iref clk pump_en sink_en source_en ce_high ce_low we_low
 .control
 set filetype=binary
 save v(we) v(ce) v(vpump) i(vload)
-tran 5n 87u 0 10n
+tran 5n 57u 0 10n
 write compliance.raw
 quit
 .endc

@@ -5,7 +5,7 @@
 vsupply vdd_source 0 pwl(0 0 1u 0 11u {vdd})
 rsupply vdd_source vdd 1
 cdecouple vdd 0 100p
-vlogic vddl_source 0 pwl(0 0 40u 0 45u {vddl} 380u {vddl} 385u 0)
+vlogic vddl_source 0 pwl(0 0 40u 0 45u {vddl} 330u {vddl} 335u 0)
 rlogic vddl_source vddl 1
 cdecouple_logic vddl 0 20p
 vreference reference_supply 0 pwl(0 0 1u 0 11u {vdd})
@@ -25,14 +25,14 @@ rtrim3 trim3 0 1k
 
 * pump clock, gated by the system outside the two pulses
 vclock clk_run 0 pulse(0 1 255u 3n 3n 97n 200n)
-vclock_gate clk_gate 0 pwl(0 0 254u 0 254.01u 1 345u 1 345.01u 0)
+vclock_gate clk_gate 0 pwl(0 0 254u 0 254.01u 1 311u 1 311.01u 0)
 bclock_raw clk_raw 0 v=v(clk_run)*v(clk_gate)
 bclock clk_source 0 v=v(clk_raw)*v(vddl_source)
 rclock clk_source clk 100
 
-* sequencer on the logic supply with phases of 4 us: reset until 60 us, starts at 260 and 320 us
+* sequencer on the logic supply with phases of 4 us: reset until 60 us, starts at 260 and 290 us
 vreset reset_raw 0 pwl(0 0 60u 0 60.003u 1)
-vstart start_raw 0 pwl(0 0 260u 0 260.003u 1 260.2u 1 260.203u 0 320u 0 320.003u 1 320.2u 1 320.203u 0)
+vstart start_raw 0 pwl(0 0 260u 0 260.003u 1 260.2u 1 260.203u 0 290u 0 290.003u 1 290.2u 1 290.203u 0)
 abridge_in [start_raw reset_raw] [start_bit reset_bit] bridge_in
 .model bridge_in adc_bridge(in_low=0.3 in_high=0.7)
 asequencer [start_bit reset_bit] [busy_bit pump_bit sink_bit source_bit ce_high_bit ce_low_bit we_low_bit] sequencer
@@ -68,7 +68,7 @@ xdut vdd 0 vddl iref clk pump_en sink_en source_en ce_high ce_low we_low
 .control
 set filetype=binary
 save v(vpump) v(xdut.vmid) v(we) v(ce) i(vload) v(seq_pump_en) v(seq_sink_en)
-tran 10n 420u 0 20n
+tran 10n 360u 0 20n
 write startup.raw
 quit
 .endc

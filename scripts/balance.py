@@ -31,8 +31,7 @@ def deck(setup, code, trim, conditions):
         decks.static_word(code, trim),
         decks.clock(False),
         decks.static_pins(pins),
-        f"vrail rail_source 0 pwl(0 0 {decks.RAMP:g} {{2*vdd-0.25}})",
-        "rrail rail_source vpump 10",
+        decks.forced_rail(),
         f"vwe we_source 0 pwl(0 0 {cathodic_level:g} 0 {CATHODIC[0]:g} {{2*vdd-0.95}} "
         f"{CATHODIC[1]:g} {{2*vdd-0.95}} {anodic_level:g} 0.7)",
         "rwe we_source we 100",

@@ -12,7 +12,7 @@ import rawfile
 import spicerun
 
 PERIOD = 200e-9
-RAMPS = {"cathodic": (10e-6, 45e-6, 1), "anodic": (51e-6, 86e-6, -1)}
+RAMPS = {"cathodic": (10e-6, 30e-6, 1), "anodic": (36e-6, 56e-6, -1)}
 
 
 def figures(wave):

@@ -48,6 +48,11 @@ def supplies(ramp=False):
     ])
 
 
+def forced_rail():
+    """VPUMP held by the bench at its working level, as a tester holds it while the pump clock is stopped."""
+    return f"vrail rail_source 0 pwl(0 0 {RAMP:g} {{2*vdd-0.25}})\nrrail rail_source vpump 10"
+
+
 def _loaded(level):
     """A register on the logic supply that resets low and is loaded once that supply has settled."""
     if not level:

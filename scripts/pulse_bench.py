@@ -22,13 +22,14 @@ START = 3.0e-6
 STOP = 58e-6
 
 
-def pulse_deck(setup, model, trim_code, conditions=()):
+def pulse_deck(setup, model, trim_code, conditions=(), rail_forced=False):
     return "\n".join([
         "* full-scale pulse",
         decks.head(setup["header"], setup["netlist"], setup["root"], conditions),
         decks.supplies(ramp=True),
         decks.static_word(CODE, trim_code),
-        decks.clock(True, decks.RAMP + 0.5e-6),
+        decks.forced_rail() if rail_forced else "",
+        decks.clock(not rail_forced, decks.RAMP + 0.5e-6),
         decks.sequencer(model, START),
         decks.electrode_load(),
         decks.MACRO,
@@ -44,12 +45,17 @@ def pulse_deck(setup, model, trim_code, conditions=()):
     ])
 
 
-def figures(wave, vddl):
-    """Phase charges, current, power and pump efficiency of one pulse run."""
+def charges(wave, vddl):
+    """Phase windows and the cathodic and anodic charges of one pulse run."""
     time = wave["time"]
     windows = measure.phase_windows(time, wave["v(seq_sink_en)"], wave["v(seq_source_en)"], wave["v(seq_we_low)"], vddl / 2)
-    load = wave["i(vload)"]
-    q_cath, q_anod = measure.phase_charges(time, load, windows)
+    return windows, *measure.phase_charges(time, wave["i(vload)"], windows)
+
+
+def figures(wave, vddl):
+    """Phase charges, current, power and pump efficiency of one pulse run."""
+    time, load = wave["time"], wave["i(vload)"]
+    windows, q_cath, q_anod = charges(wave, vddl)
     result = {
         "q_cath_nc": q_cath * 1e9,
         "q_anod_nc": q_anod * 1e9,
@@ -70,10 +76,10 @@ def figures(wave, vddl):
     return result
 
 
-def pulse(setup, folder, model, trim_code, conditions=()):
+def pulse(setup, folder, model, trim_code, conditions=(), rail_forced=False):
     folder = Path(folder)
     model_link = spicerun.link_model(folder, model)
-    log, seconds = spicerun.run(pulse_deck(setup, model_link, trim_code, conditions), folder, "pulse")
+    log, seconds = spicerun.run(pulse_deck(setup, model_link, trim_code, conditions, rail_forced), folder, "pulse")
     return rawfile.last(folder / "pulse.raw"), seconds
 
 
@@ -84,7 +90,6 @@ def main():
              "folder": Path(setup["SIGNOFF_DIR"])}
     model = root / "build" / "sequencer_cosim.vvp"
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     cpu = 0.0
 
     # dc trim at 27 C and 3.3 V
@@ -104,16 +109,15 @@ def main():
     step_charge = abs(steps[neighbour][0] - steps[dc_code][0]) * PHASE
 
     # charge-based correction
-    wave, seconds = pulse(setup, setup["folder"] / "trim_pulse", model, dc_code, TRIM_CONDITIONS)
+    # the tester holds the rail and stops the pump clock, so this pulse needs no pump
+    wave, seconds = pulse(setup, setup["folder"] / "trim_pulse", model, dc_code, TRIM_CONDITIONS, rail_forced=True)
     cpu += seconds
-    trimmed = figures(wave, 1.2)
-    net = (trimmed["q_cath_nc"] - trimmed["q_anod_nc"]) * 1e-9
+    _, q_cath, q_anod = charges(wave, 1.2)
+    net = q_cath - q_anod
     final = trim.corrected(dc_code, net, step_charge)
 
-    typical = abs(corner_temp - 27) < 1e-6 and abs(corner_vdd - 3.3) < 1e-6 and abs(vddl - 1.2) < 1e-6
-    if not (typical and final == dc_code):
-        wave, seconds = pulse(setup, setup["folder"] / "pulse", model, final)
-        cpu += seconds
+    wave, seconds = pulse(setup, setup["folder"] / "pulse", model, final)
+    cpu += seconds
     result = figures(wave, vddl)
 
     print(f"trim_dc_code = {dc_code}")

@@ -17,14 +17,16 @@ import stress
 STATES = (  # name, length in us, pins high
     ("idle_pump_off", 5, ("we_low", "ce_low")),
     ("idle_pump_on", 6, ("pump_en", "we_low", "ce_low")),
-    ("cathodic", 4.5, ("pump_en", "sink_en", "ce_high")),
-    ("gap", 4.5, ("pump_en",)),
-    ("anodic", 4.5, ("pump_en", "source_en", "ce_low")),
-    ("short", 4.5, ("pump_en", "we_low", "ce_low")),
-    ("idle_after", 4.5, ("we_low", "ce_low")),
+    ("cathodic", 3, ("pump_en", "sink_en", "ce_high")),
+    ("gap", 3, ("pump_en",)),
+    ("anodic", 3, ("pump_en", "source_en", "ce_low")),
+    ("short", 3, ("pump_en", "we_low", "ce_low")),
+    ("idle_after", 3, ("we_low", "ce_low")),
 )
 EDGE = 100e-9
-SETTLE = 0.5e-6
+# one slow period of 1 us, then two of 400 ns, at the end of every state
+WIDTHS = (0.5e-6, 0.5e-6, 0.2e-6, 0.2e-6, 0.2e-6, 0.2e-6)
+MARGIN = 0.2e-6
 # a gap of one clock between opposite enables, as the sequencer keeps
 BREAK = 0.1e-6
 
@@ -45,18 +47,16 @@ def schedule():
 
 
 def forcing(windows, vdd):
-    """A square wave of one slow period (1 us high, 1 us low) and two fast ones (200 ns each) in every state."""
+    """A square wave of 0 to 2 x vdd in the last part of every state, once the state has settled."""
     points, high = [(0.0, 0.0)], 2 * vdd
     for start, stop in windows.values():
-        moment = start + SETTLE
-        for width in (1e-6, 1e-6, 0.2e-6, 0.2e-6, 0.2e-6, 0.2e-6):
-            if moment + width + EDGE > stop - 0.2e-6:
-                break
+        moment = stop - MARGIN - sum(WIDTHS) - EDGE
+        if moment < start + MARGIN:
+            raise ValueError(f"a state from {start:g} to {stop:g} s is too short for the forcing")
+        for width in WIDTHS:
             level = high if points[-1][1] == 0 else 0.0
             points += [(moment, points[-1][1]), (moment + EDGE, level)]
             moment += width
-        if points[-1][1] != 0:
-            points += [(moment, high), (moment + EDGE, 0.0)]
     return "pwl(" + " ".join(f"{moment:.4g} {level:.4g}" for moment, level in points) + ")"
 
 

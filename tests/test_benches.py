@@ -65,12 +65,12 @@ def test_pulse_figures_need_every_vector():
 
 
 def compliance_wave(knee_cathodic, knee_anodic):
-    time = np.arange(0, 87e-6, 10e-9)
-    ramp = np.interp(time, [0, 10e-6, 45e-6, 47e-6, 48e-6, 51e-6, 86e-6, 87e-6], [0, 0, 6.6, 6.6, 0, 0, -6.6, -6.6])
+    time = np.arange(0, 57e-6, 10e-9)
+    ramp = np.interp(time, [0, 10e-6, 30e-6, 32e-6, 33e-6, 36e-6, 56e-6, 57e-6], [0, 0, 6.6, 6.6, 0, 0, -6.6, -6.6])
     pair = 0.6 + np.abs(ramp)
-    knee = np.where(time < 48e-6, knee_cathodic, knee_anodic)
+    knee = np.where(time < 33e-6, knee_cathodic, knee_anodic)
     size = np.where(pair < knee, 150e-6, np.maximum(0, 150e-6 * (1 - (pair - knee))))
-    cathodic = time < 48e-6
+    cathodic = time < 33e-6
     return {
         "time": time,
         "i(vload)": np.where(cathodic, size, -size),
@@ -109,11 +109,11 @@ def test_stress_forcing_reaches_twice_the_supply_in_every_state():
 
 
 def startup_wave(rise_us=0.8):
-    time = np.linspace(0, 420e-6, 8401)
-    pump = np.where(((time > 260.1e-6) & (time < 313.3e-6)) | ((time > 320.1e-6) & (time < 373.3e-6)), 1.2, 0.0)
-    sink = np.where((time > 268.2e-6) & (time < 288.2e-6), 1.2, 0.0)
+    time = np.linspace(0, 360e-6, 7201)
+    pump = np.where(((time > 260.1e-6) & (time < 278.4e-6)) | ((time > 290.1e-6) & (time < 308.4e-6)), 1.2, 0.0)
+    sink = np.where((time > 268.2e-6) & (time < 272.2e-6), 1.2, 0.0)
     rail = np.full_like(time, 2.7)
-    for start in (260.1e-6, 320.1e-6):
+    for start in (260.1e-6, 290.1e-6):
         inside = time >= start
         rail[inside] = np.minimum(6.6, 2.7 + (time[inside] - start) / (rise_us * 1e-6) * (0.9 * 6.6 - 2.7))
     load = np.where((time > 100e-6) & (time < 101e-6), 2e-6, 0.0)
@@ -167,7 +167,7 @@ def test_a_run_stopped_by_its_time_step_is_repeated_with_another_setting(tmp_pat
     log, _ = spicerun.run("* deck\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n", tmp_path, "case")
     assert log == "done\n"
     assert len(calls) == 2
-    assert ".options method=trap\n.control" in calls[1]
+    assert ".options method=gear\n.control" in calls[1]
     assert (tmp_path / "case.retry1.log").exists()
 
 
@@ -230,3 +230,27 @@ def test_guard_turns_a_bench_error_into_a_failed_exit(capsys):
     assert "no crossing" in capsys.readouterr().err
     with pytest.raises(ZeroDivisionError):
         spicerun.guard(lambda: 1 / 0, measure.MeasureError)
+
+
+def test_stress_forcing_refuses_a_state_too_short():
+    with pytest.raises(ValueError):
+        stress_bench.forcing({"short": (0.0, 1.5e-6)}, 3.6)
+
+
+def test_stress_forcing_has_a_slow_and_a_fast_period_in_every_state():
+    windows, _, _ = stress_bench.schedule()
+    numbers = [float(word) for word in stress_bench.forcing(windows, 3.6)[4:-1].split()]
+    rises = [numbers[index] for index in range(2, len(numbers), 2) if numbers[index + 1] > numbers[index - 1]]
+    for start, stop in windows.values():
+        inside = [moment for moment in rises if start <= moment <= stop]
+        periods = [later - earlier for earlier, later in zip(inside, inside[1:])]
+        assert max(periods) >= 1e-6 - 1e-12
+        assert min(periods) <= 0.4e-6 + 1e-12
+
+
+def test_trim_pulse_holds_the_rail_and_stops_the_clock():
+    setup = {"header": "header.spice", "netlist": "cells.spice", "root": "/project"}
+    forced = pulse_bench.pulse_deck(setup, "./sequencer.vvp", 0, rail_forced=True)
+    running = pulse_bench.pulse_deck(setup, "./sequencer.vvp", 0)
+    assert "vrail rail_source 0" in forced and "vclock clk_source 0 0\n" in forced
+    assert "vrail" not in running and "vclock clk_source 0 pulse(" in running
