@@ -1,23 +1,19 @@
-.subckt level_shifter a y yb vddl vdd vss
+.subckt level_shifter a y yb missing vddl vdd vss
 
 * input inverter on vddl
 Xinvert_p ab a vddl vddl sg13_hv_pmos w=1u l=0.4u
 Xinvert_n ab a vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * cross-coupled latch
+* yb floats from the fall of a until y is low, and the fall of y through the gate of Xload_y
+* can pull it 0.4 V below ground, so yb carries its own capacitance to vdd
 Xpull_yb yb a vss vss sg13_hv_nmos w=4u l=0.45u ; beats the load at 1.08 V, ss, -20 C
 Xpull_y y ab vss vss sg13_hv_nmos w=4u l=0.45u
-Xload_yb yb y vdd vdd sg13_hv_pmos w=0.6u l=1u ; weak enough to flip, 50 fF in 6 ns
-Xload_y y yb vdd vdd sg13_hv_pmos w=0.6u l=1u
+Xload_yb yb y vdd vdd sg13_hv_pmos w=0.3u l=0.5u ; weak enough to flip, small gate for little coupling
+Xload_y y yb vdd vdd sg13_hv_pmos w=0.3u l=0.5u
+Xhold_yb vdd yb vdd vdd sg13_hv_pmos w=2u l=2u
 
-* vddl detector and rest
-* missing rises once vddl is gone and pulls the latch to its rest state; the long pull-up
-* draws 30 to 50 nA against the sense device while vddl is present
-* on a fast vdd ramp the channel charge of the long pull-up drags missing below ground,
-* so a gate capacitor to vdd keeps missing with the ramp
-Xsense missing vddl vss vss sg13_hv_nmos w=0.5u l=0.45u
-Xleak missing vddl vdd vdd sg13_hv_pmos w=0.3u l=250u ; 250 um channel for tens of nA
-Xhold vdd missing vdd vdd sg13_hv_pmos w=4u l=4u ; 40 fF to vdd
+* rest while vddl is missing
 Xrest y missing vss vss sg13_hv_nmos w=2u l=0.45u ; overrides Xload_y
 
 .ends level_shifter

@@ -1,23 +1,33 @@
-.subckt level_shifter_high a y yb vddl vdd vss
+.subckt level_shifter_high a y yb missing vddl vdd vss
 
 * input inverter on vddl
 Xinvert_p ab a vddl vddl sg13_hv_pmos w=1u l=0.4u
 Xinvert_n ab a vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * cross-coupled latch
+* yb floats from the fall of a until y is low, and the fall of y through the gate of Xload_y
+* can pull it 0.4 V below ground, so yb carries its own capacitance to vdd
 Xpull_yb yb a vss vss sg13_hv_nmos w=4u l=0.45u ; beats the load at 1.08 V, ss, -20 C
 Xpull_y y ab vss vss sg13_hv_nmos w=4u l=0.45u
-Xload_yb yb y vdd vdd sg13_hv_pmos w=0.6u l=1u ; weak enough to flip, 50 fF in 6 ns
-Xload_y y yb vdd vdd sg13_hv_pmos w=0.6u l=1u
+Xload_yb yb y vdd vdd sg13_hv_pmos w=0.3u l=0.5u ; weak enough to flip, small gate for little coupling
+Xload_y y yb vdd vdd sg13_hv_pmos w=0.3u l=0.5u
+Xhold_yb vdd yb vdd vdd sg13_hv_pmos w=2u l=2u
 
-* vddl detector and rest
-* missing rises once vddl is gone and pulls the latch to its rest state; the long pull-up
-* draws 30 to 50 nA against the sense device while vddl is present
-* on a fast vdd ramp the channel charge of the long pull-up drags missing below ground,
-* so a gate capacitor to vdd keeps missing with the ramp
-Xsense missing vddl vss vss sg13_hv_nmos w=0.5u l=0.45u
-Xleak missing vddl vdd vdd sg13_hv_pmos w=0.3u l=250u ; 250 um channel for tens of nA
-Xhold vdd missing vdd vdd sg13_hv_pmos w=4u l=4u ; 40 fF to vdd
+* rest while vddl is missing
 Xrest yb missing vss vss sg13_hv_nmos w=2u l=0.45u ; overrides Xload_yb
+
+* vddl detector
+* drives missing for every shifter of the macro, so the copies in both high cells run in parallel
+* absent is pulled up through a diode drop, which keeps the leak path near threshold while
+* vddl is present; missing falls once vddl passes 0.6 to 0.8 V and returns below 0.4 to 0.65 V
+Xsense absent vddl vss vss sg13_hv_nmos w=1u l=0.45u
+Xdrop drop drop vdd vdd sg13_hv_pmos w=0.3u l=10u
+Xleak absent vddl drop drop sg13_hv_pmos w=0.3u l=10u ; own well, against body effect
+Xfeed absent present vdd vdd sg13_hv_pmos w=0.3u l=10u
+Xhold vdd absent vdd vdd sg13_hv_pmos w=4u l=4u ; absent follows a vdd ramp
+Xpresent_p present absent vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+Xpresent_n present absent vss vss sg13_hv_nmos w=0.5u l=0.45u
+Xmissing_p missing present vdd vdd sg13_hv_pmos w=2u l=0.4u
+Xmissing_n missing present vss vss sg13_hv_nmos w=1u l=0.45u
 
 .ends level_shifter_high

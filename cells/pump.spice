@@ -25,7 +25,7 @@ Xref_follow ref_f ref_a ref_s vss sg13_hv_nmos w=4u l=1u
 Xref_enable ref_g en ref_f vss sg13_hv_nmos w=4u l=0.45u
 Xref_diode ref_g ref_g vdd vdd sg13_hv_pmos w=4u l=1u
 Xref_mirror ref_a ref_g vdd vdd sg13_hv_pmos w=4u l=1u
-Xref_start ref_a vss vdd vdd sg13_hv_pmos w=0.3u l=50u ; 0.5 uA keeps the loop off zero current
+Xref_start ref_a ref_a vdd vdd sg13_hv_pmos w=0.3u l=10u ; diode, 0.3 uA once the loop runs
 Xref_res ref_s vss vss rppd w=0.5u l=158u b=0
 
 * transfer limit

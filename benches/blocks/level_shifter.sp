@@ -29,10 +29,11 @@ vlmeter_low logic logic_low 0
 vlmeter_low_inv logic logic_low_inv 0
 vlmeter_high logic logic_high 0
 vlmeter_high_inv logic logic_high_inv 0
-xlow a_true y_low yb_low logic_low supply_low 0 level_shifter
-xlow_inv a_false y_low_inv yb_low_inv logic_low_inv supply_low_inv 0 level_shifter
-xhigh a_true y_high yb_high logic_high supply_high 0 level_shifter_high
-xhigh_inv a_false y_high_inv yb_high_inv logic_high_inv supply_high_inv 0 level_shifter_high
+* the vddl detectors of both high cells drive missing, as in the macro
+xlow a_true y_low yb_low missing logic_low supply_low 0 level_shifter
+xlow_inv a_false y_low_inv yb_low_inv missing logic_low_inv supply_low_inv 0 level_shifter
+xhigh a_true y_high yb_high missing logic_high supply_high 0 level_shifter_high
+xhigh_inv a_false y_high_inv yb_high_inv missing logic_high_inv supply_high_inv 0 level_shifter_high
 
 * next-stage loads
 cy_low y_low 0 50f
@@ -43,6 +44,8 @@ cy_high y_high 0 50f
 cyb_high yb_high 0 50f
 cy_high_inv y_high_inv 0 50f
 cyb_high_inv yb_high_inv 0 50f
+xrest_load 0 missing 0 0 sg13_hv_nmos w=22u l=0.45u ng=4 ; rest gates of the other eleven shifters
+cwire_missing missing 0 100f
 
 * distance from the rest state
 * low cells rest at y = 0 and yb = vdd, high cells at y = vdd and yb = 0
@@ -102,6 +105,7 @@ let statics[5] = static_f
 let statics[6] = static_g
 let statics[7] = static_h
 let static_na = vecmax(abs(statics))*1e9
+let static_total_na = (abs(static_a) + abs(static_c) + abs(static_e) + abs(static_g))*1e9
 
 * rest state while vddl is absent
 * judged once vdd passes 1 V, below which no device downstream conducts
@@ -114,6 +118,7 @@ let removal_ns = removal*1e9
 
 echo "delay_ns = $&delay_ns"
 echo "static_na = $&static_na"
+echo "static_total_na = $&static_total_na"
 echo "rest_ramp_v = $&rest_ramp"
 echo "rest_removed_v = $&rest_removed"
 echo "removal_ns = $&removal_ns"

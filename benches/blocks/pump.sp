@@ -3,20 +3,30 @@ pump block bench
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../../cells/level_shifter.spice
+.include ../../cells/level_shifter_high.spice
 .include ../../cells/pump.spice
-.param vdd=3.3
+.param vdd=3.3 vddl=1.2
 .temp 27
 
-* supply and controls
-* en rises at 50 us, after the flying caps have precharged, and falls at 75 us
-* the clock runs throughout
+* supplies
 vsupply supply_source 0 pwl(0 0 1u {vdd})
 rsupply supply_source supply 1
+cdecouple supply 0 100p
 vmeter supply supply_pump 0
-venable enable_source 0 pwl(0 0 50u 0 50.003u {vdd} 75u {vdd} 75.003u 0)
-renable enable_source en 1k
-vclock clock_source 0 pulse(0 {vdd} 0 3n 3n 97n 200n)
-rclock clock_source clk 1k
+vlogic logic_source 0 pwl(0 0 2u 0 2.5u {vddl})
+rlogic logic_source logic 1
+
+* controls from vddl logic through the level shifters of the macro
+* en rises at 50 us, after the flying caps have precharged, and falls at 75 us
+* the clock runs from 3 us
+venable enable_source 0 pwl(0 0 50u 0 50.003u {vddl} 75u {vddl} 75.003u 0)
+renable enable_source enable_in 1k
+vclock clock_source 0 pulse(0 {vddl} 3u 3n 3n 97n 200n)
+rclock clock_source clock_in 100
+xshift_clock clock_in clk clkb missing logic supply 0 level_shifter
+xshift_enable enable_in en enb missing logic supply 0 level_shifter
+xshift_detector 0 idle idleb missing logic supply 0 level_shifter_high
 
 xpump clk en vpump supply_pump 0 pump
 
@@ -24,6 +34,10 @@ xpump clk en vpump supply_pump 0 pump
 cbottom_a xpump.bottom_a 0 0.5p
 cbottom_b xpump.bottom_b 0 0.5p
 cwire vpump 0 0.5p
+cwire_clock clk 0 40f
+cwire_enable en 0 30f
+xcopy_load 0 en 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 ; copy branch switch of the sink mirror
+xkeep_load supply en supply supply sg13_hv_pmos w=1u l=1u
 
 * rail load
 * 196 uA while enabled, 16 uA of divider and bias load while disabled
@@ -49,9 +63,13 @@ bstress stress 0 v=max(max(max(max(abs(v(xpump.top_a)-v(supply)), max(abs(v(xpum
 + abs(v(xpump.bottom_a)-v(xpump.phase_a))), max(abs(v(xpump.bottom_b)-v(xpump.phase_b)),
 + abs(v(supply)))))))
 
+* largest voltage of a shifter output to either rail
+bshift shift 0 v=max(max(max(abs(v(clk)-v(supply)), abs(v(clk))), max(abs(v(clkb)-v(supply)), abs(v(clkb)))),
++ max(max(abs(v(en)-v(supply)), abs(v(en))), max(abs(v(enb)-v(supply)), abs(v(enb)))))
+
 .options method=gear reltol=1e-4
 .control
-save v(vpump) v(supply) v(en) v(stress) v(force) i(vmeter) @n.xpump.xlimit_cascode.nsg13_hv_pmos[ids]
+save v(vpump) v(supply) v(en) v(stress) v(shift) v(force) i(vmeter) @n.xpump.xlimit_cascode.nsg13_hv_pmos[ids]
 tran 1n 80u 0 5n
 let vdd_level = vecmax(v(supply))
 let target = 1.8*vdd_level
@@ -91,6 +109,7 @@ meas tran stress_enable max v(stress) from=50u to=55u
 meas tran stress_steady max v(stress) from=55u to=65u
 meas tran stress_collapse max v(stress) from=65u to=75u
 meas tran stress_disable max v(stress) from=75u to=80u
+meas tran shift_max max v(shift) from=3u to=80u
 
 echo "vpump_off_v = $&vpump_off"
 echo "vpump_off_drop_v = $&vpump_off_drop"
@@ -106,5 +125,6 @@ echo "stress_enable_v = $&stress_enable"
 echo "stress_steady_v = $&stress_steady"
 echo "stress_collapse_v = $&stress_collapse"
 echo "stress_disable_v = $&stress_disable"
+echo "shifter_output_v = $&shift_max"
 .endc
 .end
