@@ -9,7 +9,7 @@ vlogic vddl_source 0 pwl(0 0 2u 0 2.5u {vddl})
 rlogic vddl_source vddl 1
 cdecouple_logic vddl 0 20p
 vreference reference_supply 0 pwl(0 0 2u {vdd})
-ireference reference_supply iref 10u
+ireference reference_supply iref pwl(0 0 2u 10u)
 
 * full scale, trim 0, loaded once the logic supply has settled
 vcode code_source 0 pwl(0 0 2.6u 0 2.603u {vddl})

@@ -9,7 +9,7 @@ vlogic vddl_source 0 pwl(0 0 40u 0 45u {vddl} 330u {vddl} 335u 0)
 rlogic vddl_source vddl 1
 cdecouple_logic vddl 0 20p
 vreference reference_supply 0 pwl(0 0 1u 0 11u {vdd})
-ireference reference_supply iref 10u
+ireference reference_supply iref pwl(0 0 1u 0 11u 10u)
 
 * full scale, trim 0, from a register on the logic supply that is loaded at 50 us
 vcode_load code_load 0 pwl(0 0 50u 0 50.003u 1)

@@ -29,13 +29,15 @@ def head(header, netlist, root, corner_lines=()):
 
 
 def supplies(ramp=False):
-    """Supplies with the SoC's decoupling, and the bench reference current. With ramp, the supplies rise from zero in the first 2.5 us, so
-    that the run starts from an operating point with everything off; the pump's flying capacitors and the
-    high-side latches have no defined DC state otherwise."""
+    """Supplies with the SoC's decoupling, and the bench reference current. With ramp, the supplies and the
+    reference current rise from zero in the first 2.5 us, so that the run starts from an operating point with
+    everything off; the pump's flying capacitors and the high-side latches have no defined DC state otherwise, and a
+    full reference current into an unpowered mirror gives a false initial point."""
     if ramp:
         vdd, vddl = f"pwl(0 0 {RAMP:g} {{vdd}})", f"pwl(0 0 {RAMP:g} 0 {RAMP + 0.5e-6:g} {{vddl}})"
+        reference = f"pwl(0 0 {RAMP:g} 10u)"
     else:
-        vdd, vddl = "{vdd}", "{vddl}"
+        vdd, vddl, reference = "{vdd}", "{vddl}", "10u"
     return "\n".join([
         f"vsupply vdd_source 0 {vdd}",
         "rsupply vdd_source vdd 1",
@@ -44,7 +46,7 @@ def supplies(ramp=False):
         "rlogic vddl_source vddl 1",
         "cdecouple_logic vddl 0 20p",
         f"vreference reference_supply 0 {vdd}",
-        "ireference reference_supply iref 10u",
+        f"ireference reference_supply iref {reference}",
     ])
 
 

@@ -167,7 +167,7 @@ def test_a_run_stopped_by_its_time_step_is_repeated_with_another_setting(tmp_pat
     log, _ = spicerun.run("* deck\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n", tmp_path, "case")
     assert log == "done\n"
     assert len(calls) == 2
-    assert ".options method=gear\n.control" in calls[1]
+    assert ".options method=trap\n.control" in calls[1]
     assert (tmp_path / "case.retry1.log").exists()
 
 
