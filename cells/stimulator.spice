@@ -3,7 +3,8 @@
 .subckt stimulator vdd vss vddl iref clk pump_en sink_en source_en ce_high ce_low we_low
 + code3 code2 code1 code0 trim3 trim2 trim1 trim0 vpump we ce
 
-* input level shifters
+* input level shifters and their rest while vddl is missing
+xdetector vddl_missing vddl vdd vss vddl_detector
 xshift_clock clk clock clockb vddl_missing vddl vdd vss level_shifter
 xshift_pump pump_en pump_on pump_onb vddl_missing vddl vdd vss level_shifter
 xshift_sink sink_en sink_on sink_onb vddl_missing vddl vdd vss level_shifter

@@ -3,6 +3,7 @@ level shifter block bench
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .include ../../cells/level_shifter.spice
 .include ../../cells/level_shifter_high.spice
+.include ../../cells/vddl_detector.spice
 .param vdd=3.3 vddl=1.2
 .temp 27
 
@@ -29,7 +30,10 @@ vlmeter_low logic logic_low 0
 vlmeter_low_inv logic logic_low_inv 0
 vlmeter_high logic logic_high 0
 vlmeter_high_inv logic logic_high_inv 0
-* the vddl detectors of both high cells drive missing, as in the macro
+vmeter_detector supply supply_detector 0
+vlmeter_detector logic logic_detector 0
+* one vddl detector drives missing, as in the macro
+xdetector missing logic_detector supply_detector 0 vddl_detector
 xlow a_true y_low yb_low missing logic_low supply_low 0 level_shifter
 xlow_inv a_false y_low_inv yb_low_inv missing logic_low_inv supply_low_inv 0 level_shifter
 xhigh a_true y_high yb_high missing logic_high supply_high 0 level_shifter_high
@@ -56,7 +60,7 @@ brest rest 0 v=max(max(max(v(y_low), v(supply)-v(yb_low)), max(v(y_low_inv), v(s
 .control
 save v(a_true) v(logic) v(supply) v(rest) v(y_low) v(yb_low) v(y_high) v(yb_high) v(y_low_inv) v(y_high_inv)
 + i(vmeter_low) i(vmeter_low_inv) i(vmeter_high) i(vmeter_high_inv)
-+ i(vlmeter_low) i(vlmeter_low_inv) i(vlmeter_high) i(vlmeter_high_inv)
++ i(vlmeter_low) i(vlmeter_low_inv) i(vlmeter_high) i(vlmeter_high_inv) i(vmeter_detector) i(vlmeter_detector)
 tran 2n 55u 0 5n
 let vdd_level = vecmax(v(supply))
 let vddl_half = vecmax(v(logic))/2
@@ -105,7 +109,9 @@ let statics[5] = static_f
 let statics[6] = static_g
 let statics[7] = static_h
 let static_na = vecmax(abs(statics))*1e9
-let static_total_na = (abs(static_a) + abs(static_c) + abs(static_e) + abs(static_g))*1e9
+let detector_current = i(vmeter_detector) + i(vlmeter_detector)
+meas tran static_detector avg detector_current from=27u to=29u
+let static_total_na = (abs(static_a) + abs(static_c) + abs(static_e) + abs(static_g) + abs(static_detector))*1e9
 
 * rest state while vddl is absent
 * judged once vdd passes 1 V, below which no device downstream conducts

@@ -4,7 +4,7 @@ pump block bench
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../../cells/level_shifter.spice
-.include ../../cells/level_shifter_high.spice
+.include ../../cells/vddl_detector.spice
 .include ../../cells/pump.spice
 .param vdd=3.3 vddl=1.2
 .temp 27
@@ -26,7 +26,7 @@ vclock clock_source 0 pulse(0 {vddl} 3u 3n 3n 97n 200n)
 rclock clock_source clock_in 100
 xshift_clock clock_in clk clkb missing logic supply 0 level_shifter
 xshift_enable enable_in en enb missing logic supply 0 level_shifter
-xshift_detector 0 idle idleb missing logic supply 0 level_shifter_high
+xdetector missing logic supply 0 vddl_detector
 
 xpump clk en vpump supply_pump 0 pump
 
