@@ -26,18 +26,23 @@ Blocks
    * - Block
      - Function
    * - level_shifter
-     - VDDL to VDD. An inverter on VDDL, two input NMOS and a cross-coupled PMOS latch. A detector (an NMOS gated by
-       VDDL against a 0.3/250 um PMOS pull-up, 30 to 50 nA while VDDL is present) resets the latch while VDDL is
-       absent, so the output rests low. Delay 3 to 6 ns into 50 fF.
+     - VDDL to VDD. An inverter on VDDL, two input NMOS and a cross-coupled PMOS latch, with a 2/2 um PMOS
+       capacitor from the inverted output to VDD so that it stays within its rails while it floats at an input
+       edge. An NMOS on the output, driven by the shared VDDL_MISSING signal, resets the latch while VDDL is
+       absent, so the output rests low. Delay 3 to 7 ns into 50 fF.
    * - level_shifter_high
      - The same, resting high. It serves WE_LOW and CE_LOW, so the electrodes stay shorted with every drive off
-       while VDDL is absent.
+       while VDDL is absent. Each of the two copies also holds the VDDL detector, and both drive VDDL_MISSING in
+       parallel. The detector is an NMOS gated by VDDL against a pull-up of a diode-connected PMOS and a PMOS gated
+       by VDDL (0.3/10 um each, so the path sits near threshold while VDDL is present), with hysteresis and two
+       inverters. It releases at a VDDL of 0.59 to 0.81 V, asserts again below 0.41 to 0.66 V, and draws 65 to
+       320 nA in all.
    * - pump
      - Clock gate (both bottom plates low while disabled), hard-switched bottom-plate drivers, cross-coupled NMOS
        and PMOS pairs, flying capacitors of 2 x 150 pF and a storage capacitor of 150 pF. The charge of a
        half-cycle is bounded in the transfer path: a PMOS limit of about 400 uA (36 times a threshold-referenced
-       bias of 10 uA that is on only while enabled) with a cascode in its own well feeds VPUMP from the internal
-       rail. PMOS devices gated by the internal rail precharge both flying capacitors to VDD while idle. A
+       bias of 10 uA that is on only while enabled, started by a 0.3/10 um PMOS diode) with a cascode in its own
+       well feeds VPUMP from the internal rail. PMOS devices gated by the internal rail precharge both flying capacitors to VDD while idle. A
        diode-connected PMOS from VDD holds VPUMP 0.3 to 0.5 V below VDD while disabled.
    * - dac
      - IREF into a cascoded NMOS mirror (the pin sits at 0.9 to 1.15 V), a PMOS bias of five 2 uA units, and binary
@@ -104,7 +109,9 @@ Trim
 The production trim runs at 27 C and 3.3 V at the corner's process. It bisects the trim code on the DC balance of
 source and sink at full scale (short transients with static pins, VPUMP forced at 2 x VDD - 0.25 V, WE held at
 2 x VDD - 0.95 V in the cathodic state and 0.7 V in the anodic), takes the DC charge of one step over 20 us, runs
-one pulse at that code, and corrects the code by the net charge over the step charge, rounded.
+one pulse at that code with the sequencer, VPUMP still held and the pump clock stopped, and corrects the code by
+the net charge over the step charge, rounded. The tester therefore needs no pump clock, and the trim takes one
+pulse transient without the pump's edges. The pulse that judges the trimmed macro runs with the pump working.
 
 Supply sequence
 ---------------

@@ -130,15 +130,69 @@ against the specification by one reader who had no part in it and who read only 
      - Mismatch bench, 20 seeds at slow.
    * - The DC steps of the trim force VPUMP from the bench in place of the pump's own output.
      - note
-     - None. VPUMP is a pin of the macro, offered for the production tester's DC trim. The pump itself stays on
-       transistors in that bench, and the pulse that corrects the code, as well as every figure of the pulse
-       bench, runs with the pump working.
+     - None. VPUMP is a pin of the macro, offered for the production tester's trim. The pulse that corrects the
+       code also runs on the held rail with the pump clock stopped, as a tester would run it. Every figure of the
+       pulse bench comes from a second pulse with the pump working.
      - Pulse bench.
    * - The detector pull-up of the level shifters draws 74 to 180 nA, not 30 to 50 nA.
      - note
-     - None needed. Fifteen shifters draw at most 2.7 uA, against a supply power limit of 3.2 mW.
+     - Superseded. The fifteen detectors, each with a 0.3/250 um pull-up far beyond the kit's 10 um length, made
+       whole-macro runs stop with a time step too small. One shared detector of 0.3/10 um devices now draws 65 to
+       320 nA in all.
      - Level shifter block bench, static current.
 
 The pump's current limit, the trim and DAC arithmetic, start-up time, compliance on a resistive load, supply power,
 the pump's device voltages, the level shifter at 1.08 V, the sequencer's non-overlap and the CE one-shot were
 worked through and found sound.
+
+Review of the second changed plan
+---------------------------------
+
+The second round of changes shares one VDDL detector among the level shifters, holds the inverted output of each
+shifter with a capacitor to VDD, starts the pump bias from a PMOS diode, and runs the correcting pulse of the trim
+on the held rail with the pump clock stopped. The changed plan was reviewed against the specification by a new
+reader who read only those two documents and checked the cases with assumed device sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - The detector sat in both level_shifter_high copies, whose output inverters drove VDDL_MISSING in parallel.
+       With 8 to 25 mV of threshold mismatch between them and a slow VDDL ramp, they fought for 6 to 22 us on
+       each edge, drew 0.19 to 0.32 mA, and left the net near the NMOS threshold, with every shifter between
+       reset and hold.
+     - moderate
+     - Fixed. The detector is now its own cell, placed once, and drives the net alone. A mismatch run of the
+       detector has not been made.
+     - Level shifter block bench at typical: 84 nA in all, rest within 1.3 mV during the VDD ramp, rest 103 ns
+       after VDDL falls through 0.3 V.
+   * - The correcting pulse of the trim runs on the held rail, so it can't see charge that the running pump
+       causes, and 7.5 pC of it would move the code by one step. The tester also needs VPUMP on a pad rated for
+       2 x VDD.
+     - moderate
+     - None. On the pulse bench at typical the held-rail pulse gave a net charge of 3.7 pC and the pulse with the
+       pump working 4.8 pC at the same code, against a step of 15.1 pC (schematic, before the detector was
+       shared). The pulse bench judges charge error and mismatch with the pump working, so a wrong code shows
+       there. A pad for VPUMP must be rated for 2 x VDD, which the pin table says.
+     - Pulse bench, trim_net_pc against q_cath_nc and q_anod_nc.
+   * - A diode-connected start-up device never turns off and could double the idle current, or lock the loop at
+       zero current if placed on the resistor node.
+     - note
+     - Already handled. The diode feeds the node that the mirror drives and the sense device pulls down, so with
+       PUMP_EN low it draws about 2 nA, and 0.04 to 0.72 uA while enabled.
+     - Pump block bench at three corners.
+   * - The capacitor on the inverted output brings every shifter up with its output low, so the WE and CE shorts
+       are off until the detector asserts, at a VDD of about 1.0 V.
+     - note
+     - None needed. VPUMP is about 1.1 V at that point and no electrode drive conducts.
+     - Startup bench (VDD ramp with VDDL absent); level shifter block bench, rest_ramp_v.
+
+The sink gain and trim arithmetic, the sequencer timing, the pump rise, supply power, compliance at 3.0 V (with
+about 0.4 V of margin by the reader's arithmetic), the stress of the PMOS stacks, the level shifter delay and the
+detector thresholds were checked and found sound. Stress with an electrode forced during a pulse after the follower
+window of the CE high stack, and the source and sink mismatch spread against the trim range, were not checked in
+this review.

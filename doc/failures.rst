@@ -20,6 +20,11 @@ Flying capacitors discharged at power-up
   from the internal rail now hold both top plates at VDD while the pump is idle. Each sits in a well on its own top
   plate, so the VDD junction cannot lift the rail.
 
+Start-up diode lowers the limit
+  The diode-connected start-up device of the pump bias takes part of the start current, so the transfer limit is
+  4% lower (371 uA at ss, -20 C, 3.0 V) and the rail rises 0.3 us later (3.21 us on the pump block bench). Both
+  are within their budgets, so this was accepted.
+
 Limit device at enable
   At ss, -20 C and 3.6 V the limiting PMOS alone blocked 4.1 V at enable, between a boosted plate near twice VDD and
   an idle VPUMP at VDD - 0.49 V. A cascode PMOS in its own well now shares that voltage.
@@ -58,11 +63,33 @@ Detector below ground on a fast VDD ramp
   the rest state was not forced until VDD reached about 2 V. A 40 fF gate capacitor to VDD now holds the node up.
   A first try of 230 fF stretched the time to rest after a loss of VDDL to 5 us.
 
-Level shifter load past its rail
-  In the whole macro at 3.6 V the PMOS loads of the clock and pump-enable level shifters see 4.0 V (typical) and
-  3.94 V (fast) from drain to source through the whole pulse, against the 3.9 V limit, so an output node swings
-  about 0.4 V past its rail. The block bench of the shifter, with a 50 fF load, did not show it. Not mended yet;
-  the stress row is open.
+Level shifter output past its rail
+  In the whole macro at 3.6 V the PMOS load of the clock and pump-enable level shifters saw 4.0 V (typical) and
+  3.94 V (fast) from drain to source, against the 3.9 V limit. The inverted output floats from the fall of the
+  input until the true output is low, and the input edge and the fall of the true output, coupled through the
+  load gate, pulled it to -0.42 V. Those two inverted outputs drive nothing, and the block bench had loaded them
+  with 50 fF, so it missed the fault. The loads are now 0.3/0.5 um (a quarter of the gate area) and a 2/2 um PMOS
+  capacitor holds the inverted output to VDD. The block bench with the real pump at 3.6 V now gives 3.67 V or less.
+
+VDDL detector beyond the kit's length range
+  Each of the fifteen level shifters had its own VDDL detector with a 0.3/250 um pull-up, and the pump bias a
+  0.3/50 um start-up device, both far beyond the 10 um that the kit's devices take. Whole-macro transients stopped
+  with a time step too small at the supply node at random edges, and shortening both devices to 10 um let the
+  same deck run through. One detector in the two level_shifter_high copies now serves every shifter, with a
+  pull-up of a diode-connected PMOS and a VDDL-gated PMOS of 0.3/10 um each, and the pump starts from a
+  0.3/10 um PMOS diode.
+
+Detector pull-up lost to body effect
+  The first stacked pull-up kept both devices in a well on VDD, and body effect cut its current to about 20 nA.
+  Each device now sits in its own well.
+
+Detector too slow after a loss of VDDL
+  With two diode drops in the pull-up the detector drew 45 nA at ss, -20 C and 3.0 V and rested the shifters only
+  2.6 us after VDDL was lost. One diode drop gives 65 to 320 nA for the whole macro and rests them within 0.3 us.
+
+Detector left behind by a VDD ramp
+  A 2/2 um gate capacitor from the detector node to VDD left the shifters 0.55 V short of their rest state at a VDD
+  of 1 V (ss, -20 C). The 4/4 um capacitor was kept.
 
 Bridge, midrail and high-side drivers
 -------------------------------------
@@ -132,13 +159,26 @@ No operating point with a free rail
   now raise the supplies from zero in the first 2.5 us, so that the run starts with everything off.
 
 Time step too small at a phase edge
-  The whole macro stopped with a time step too small at the supply node, at random edges and corners, with the
-  solver's gear integration. The benches now decouple VDD with 100 pF and VDDL with 20 pF, as the SoC's supply
-  network does, and run with gear integration at a relative tolerance of 3e-4.
+  The whole macro stopped with a time step too small at the supply node, at random edges and corners, under every
+  integration setting. The cause was the two device sizes far beyond the kit's length range (see the level
+  shifters), and runs went through once they were gone. The benches decouple VDD with 100 pF and VDDL with 20 pF,
+  as the SoC's supply network does, run with gear integration at a relative tolerance of 1e-3, and repeat a run
+  that still stops with trapezoidal integration, then with gear at 3e-4.
 
 Time step too small while the logic supply rises
-  Runs stopped when an input of a level shifter rose together with VDDL, or sat high while VDDL rose, with the
-  VDDL detector releasing in all fifteen shifters at once. The benches now load the code, trim and enable
-  registers only once VDDL has settled, as logic that resets low does, and a run that still stops is repeated with
-  trapezoidal integration and then with a tighter truncation tolerance. Three mismatch samples still stop at the
-  first time point under every setting. Not mended yet; the mismatch row is open.
+  Runs stopped when an input of a level shifter rose together with VDDL, or sat high while VDDL rose. The benches
+  now load the code, trim and enable registers only once VDDL has settled, as logic that resets low does.
+
+False first point of the mismatch samples
+  Six of twenty mismatch samples stopped at the first time point, with IREF at -1.9e17 V, because the bench drove
+  the full 10 uA into the unpowered DAC at time zero. The reference current now ramps with its supply.
+
+Sign-off over its time
+  The whole sign-off ran for more than two hours on 8 cores. A pump clock edge costs the solver 75 (trapezoidal)
+  to 140 (gear at 3e-4) time points, because the flying capacitors' plates swing at 16 to 37 V/ns while both
+  cross-coupled switches are off, and a pulse transient has about 500 such edges. The trim pulse now runs on the
+  held rail with the pump clock stopped, the compliance ramps take 20 us in place of 35 us, the stress states are
+  3 us long with one 1 us and two 400 ns forcing periods each, the startup run has the pump clock for 57 us in
+  place of 91 us, and the relative tolerance is 1e-3 in place of 3e-4. A whole pulse at typical with trapezoidal
+  integration at 1e-3 gave the charge error and mismatch of the gear run at 3e-4 within 0.01 percentage point, and
+  a pump efficiency of 81.1% against 82.0%.
