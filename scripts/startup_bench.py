@@ -12,7 +12,7 @@ import rawfile
 import spicerun
 
 IDLE_END = 259e-6
-LOGIC_LOSS = (325e-6, 360e-6)
+LOGIC_LOSS = (325e-6, 355e-6)
 
 
 def figures(wave, vdd, vddl):
