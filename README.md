@@ -25,38 +25,42 @@ on the logic supply.
 
 ## Results
 
-The figures below come from the schematic (every block on transistors, estimated wire loads, no layout yet), from
-one run of `signoff run signoff/stimulator.toml` on this commit's benches on an 8-core machine. A dash marks a
-figure that this run did not reach before the session closed; those rows are open in signoff/pending.
+The figures below come from the schematic (every block on transistors, estimated wire loads, no layout yet). Each
+was made by `signoff sim` of one bench at one corner on this commit's cells, or on the commit named in the note
+below the table. A dash marks a figure not run yet on these cells; CI prints every figure at every corner in
+build/signoff.log.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Phase charge error, whole macro (pulse) | at most 5% | 0.57% | - | 1.11% |
-| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA | - | 151.2 uA |
-| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.165% | - | 0.263% |
-| Supply power, worse phase (pulse) | at most 3.2 mW | 1.67 mW | | 1.89 mW |
-| Pump efficiency (pulse) | at least 65% (stretch) | 82.0% | | 80.8% |
-| Trim code found (pulse) | | 0 | - | 0 |
-| Cathodic compliance (compliance) | at least 4.5 V | 6.12 V | - | 6.71 V |
-| Anodic compliance (compliance) | at least 4.5 V | 2.56 V, unmet | - | 2.95 V, unmet |
-| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.27% worst of 17; 3 seeds did not run | |
-| Largest device voltage at 3.6 V, unforced pulse (stress) | at most 3.9 V | 4.02 V, unmet | - | 3.94 V, unmet |
-| Pump rise to 90% (startup) | at most 5 us | - | - | - |
-| Stray charge up to the first phase (startup) | at most 3 pC | - | - | - |
+| Phase charge error, whole macro (pulse) | at most 5% | 0.56% (a) | - | - |
+| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA (a) | - | - |
+| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.16% (a) | - | - |
+| Supply power, worse phase (pulse) | at most 3.2 mW | 1.68 mW (a) | | |
+| Pump efficiency (pulse) | at least 65% (stretch) | 81.1% (a) | | |
+| Cathodic compliance (compliance) | at least 4.5 V | 6.11 V (a) | - | - |
+| Anodic compliance (compliance) | at least 4.5 V | 2.66 V (a), unmet | - | - |
+| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.37% worst, 2.03% untrimmed | |
+| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 4.00 V (b), unmet | - | - |
+| Pump rise to 90% (startup) | at most 5 us | - | 1.81 us (b) | - |
+| Stray charge up to the first phase (startup) | at most 3 pC | - | 0.13 pC (b) | - |
 
-The level shifters' PMOS loads see 4.0 V from drain to source at 3.6 V, so an output swings about 0.4 V past
-its rail; that row is open too. The anodic current dips by up to 6% while WE crosses VMID (pair voltage 2.2 to 3.8 V at typical), where the WE
-source stacked gate hands over from its follower level to its rest level; it is back within 2% from 3.8 V up to
-6.0 V. The row is open until that handover is mended. Three of the twenty mismatch seeds stopped at the first time
-point under every integration setting, so that row is open as well. The other 17 seeds trimmed to within 0.27%,
-from up to 2.2% untrimmed.
+(a) Run on the cells before the VDDL detector was shared and the level shifters' inverted outputs were held
+(commit "Shorter compliance, stress and startup runs"); the blocks in the current paths are unchanged since.
+(b) Run with the shared detector still inside both level_shifter_high copies (commit "Reference current ramps with
+its supply"), before it moved to its own cell.
 
-A pulse transient of the whole macro (58 us with the pump clock running) takes about 1,900 s of CPU time on the
-schematic at typical, with about 90,000 time points. The pulse bench at slow and fast runs two of them after the
-DC trim (3,750 s of CPU at fast, cpu_s of the pulse bench); the slow one had not finished after 90 minutes on a
-loaded machine. The stress and startup benches therefore run the same sequencer with phases of 4 us.
-The one whole sign-off run of this commit's benches on 8 cores was stopped after about 80 minutes, before its
-stress and startup benches had finished, so the whole run takes longer than that, far over the 30-minute aim.
+The worst device voltage at 3.6 V is the drain-source voltage of the source mirror's output cascode while WE is
+forced through 1 kohm in the anodic state (4.00 V), and 3.92 V at the end of the cathodic phase of the unforced
+pulse. The anodic current dips by up to 6% while WE crosses VMID (pair voltage about 2.2 to 3.8 V at typical),
+where the WE source stacked gate hands over from its follower level to its rest level; it is back within 2% from
+3.8 V up to 6.0 V. Both rows are open in signoff/pending. At slow the twenty mismatch seeds trimmed to within
+0.37%, from up to 2.03% untrimmed, with trim codes from -2 to +4. The startup run at slow left VPUMP at 2.57 V and
+VMID at 1.28 V after 200 us of idle with the pump off.
+
+A pulse transient of the whole macro (58 us, with about 530 pump clock edges) takes 60,000 to 65,000 time points,
+and the pulse bench at typical took 1,440 s of CPU with its trim. The DC runs of the trim and of the mismatch bench
+still stop with a time step too small at some edges and are repeated under other integration settings, which
+costs a mismatch seed 160 to 510 s of CPU.
 
 ## Pins
 
@@ -69,7 +73,7 @@ stress and startup benches had finished, so the whole run takes longer than that
 | PUMP_EN, SINK_EN, SOURCE_EN, CE_HIGH, CE_LOW, WE_LOW | input | VDDL | phase enables from the sequencer |
 | CODE[3:0] | input | VDDL | amplitude, 10 uA a step |
 | TRIM[3:0] | input | VDDL | sink trim, two's complement, -8 to +7 steps of 0.5% |
-| VPUMP | output | up to 2 x VDD | pump rail, for probing and for the DC trim bench |
+| VPUMP | output | up to 2 x VDD | pump rail; the production trim holds it from the tester, so a pad on it must take 2 x VDD |
 | WE, CE | electrode | 0 to 2 x VDD | electrode pair |
 
 While VDDL is absent the level shifters hold every enable off and the WE and CE shorts on, so the logic supply may
