@@ -110,7 +110,11 @@ Xsource_follow_cmd source_link source_enb vmidf vmid sg13_hv_pmos w=4u l=0.4u ng
 Xsource_follow_side gate_source low_we source_link vmid sg13_hv_pmos w=4u l=0.4u ng=1   $ moves a 50 um gate in ns
 
 * source keeper
-Xsource_keep_cmd source_keep source_en vmid source_keep sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node against leakage
+* the command device is gated from the vdd domain, so a shield on vddf holds its drain near vdd. without it the
+* device opens whenever src sits a threshold above vdd, as it does from the handover until we passes vmid,
+* and drains the source current into vmid
+Xsource_keep_cmd source_keep_link source_en vmid source_keep_link sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node against leakage
+Xsource_keep_shield source_keep vddf source_keep_link vss sg13_hv_nmos w=2u l=0.45u ng=1   $ passes vmid, leakage currents only
 Xsource_keep_side src we source_keep src sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node against leakage
 
 * ce high stack
