@@ -138,12 +138,19 @@ Larger kicks disturbed VMID
   while a forced CE collapsed VPUMP. The couplings are back at 150 fF, so the drivers need input edges of about
   10 ns or less at ff and 3.6 V, which the level shifters give.
 
-Anodic current dip at the VMID crossing
-  On the compliance bench the anodic current falls by up to 6% while WE rises through VMID (pair voltage 2.2 to
-  3.8 V at typical). There the gate of the WE source stacked PMOS hands over from its follower level, switched
-  through a device gated by the WE low copy, to its rest level, switched by the inverted low copy, and for a
-  while neither holds it. Above 3.8 V the current is back within 2% up to 6.0 V. Not mended yet; the anodic
-  compliance row is open.
+Source keeper drained the anodic current
+  While WE rose from about 2.1 V to 3.8 V the anodic current fell by up to 8% and VMID rose by 0.5 V (3 V at slow,
+  where the current collapsed). After the stacked gate hands over to VMID, src sits a threshold above VDD while WE
+  is still below it, and the keeper's command PMOS, gated by SOURCE_EN at the VDD level, opened and passed source
+  current into VMID. An NMOS shield with its gate on VDDF now holds that device's drain near VDD, so it stays off.
+  The hbridge block bench, now with the real mirrors, gives an anodic compliance of 6.05, 6.64 and 5.47 V at
+  typical, fast and slow, and the whole-macro compliance deck 6.10 V at typical.
+
+Source mirror cascode at the anodic edge
+  At ff and 3.6 V, with WE forced in the gap, the source mirror's output cascode saw 4.11 V from drain to well at
+  the next anodic edge. The stacked gate reaches VMIDF within nanoseconds of SOURCE_EN, while the mirror current
+  arrives only through the bounded turn-on of the high-side driver, so src dips about 0.5 V below VMID for about
+  50 ns. The earlier block bench used stand-ins for the mirrors and missed it. Not mended yet.
 
 Benches
 -------
