@@ -91,7 +91,8 @@ The WE short stack's gate stays on VDD, because the short only closes with WE ne
 Keepers tie the middle node of every stack to its reference while the stack is off and its electrode lies beyond
 the reference. The CE keepers are released by the switch gate rather than by the enable, so the middle node is held
 until the switch conducts. A parallel device ties each keeper's inner node to the middle node while the stack
-conducts. Each stacked PMOS has its own n-well, selected to the higher of its source and drain. The CE switch gates
+conducts. The WE source keeper's command device is gated from the VDD domain, so an NMOS shield with its gate on
+VDDF holds its drain near VDD and it stays off while src sits above VDD. Each stacked PMOS has its own n-well, selected to the higher of its source and drain. The CE switch gates
 are driven through bounded currents with Miller capacitors from CE, so CE slews at 40 to 60 V/us at a phase edge.
 
 Sequencer

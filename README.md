@@ -37,9 +37,9 @@ build/signoff.log.
 | Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.16% (a) | - | - |
 | Supply power, worse phase (pulse) | at most 3.2 mW | 1.68 mW (a) | | |
 | Pump efficiency (pulse) | at least 65% (stretch) | 81.1% (a) | | |
-| Cathodic compliance (compliance) | at least 4.5 V | 6.11 V (a) | - | - |
-| Anodic compliance (compliance) | at least 4.5 V | 2.66 V (a), unmet | - | - |
-| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.37% worst, 2.03% untrimmed | |
+| Cathodic compliance (compliance) | at least 4.5 V | 6.11 V (c) | - | - |
+| Anodic compliance (compliance) | at least 4.5 V | 6.10 V (c) | - | - |
+| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.37% worst, 2.03% untrimmed (d) | |
 | Largest device voltage at 3.6 V (stress) | at most 3.9 V | 4.00 V (b), unmet | - | - |
 | Pump rise to 90% (startup) | at most 5 us | - | 1.81 us (b) | - |
 | Stray charge up to the first phase (startup) | at most 3 pC | - | 0.13 pC (b) | - |
@@ -48,14 +48,20 @@ build/signoff.log.
 (commit "Shorter compliance, stress and startup runs"); the blocks in the current paths are unchanged since.
 (b) Run with the shared detector still inside both level_shifter_high copies (commit "Reference current ramps with
 its supply"), before it moved to its own cell.
+(c) The compliance deck at typical with this commit's hbridge and the cells of commit "Shorter compliance, stress
+and startup runs" otherwise. The hbridge block bench with the real mirrors gives 6.05, 6.64 and 5.47 V (anodic)
+and 6.06, 6.65 and 5.48 V (cathodic) at typical, fast and slow.
+(d) Run with this commit's cells except the shield of the WE source keeper (commit "Pad capacitance on both
+electrodes of the balance deck").
 
 The worst device voltage at 3.6 V is the drain-source voltage of the source mirror's output cascode while WE is
 forced through 1 kohm in the anodic state (4.00 V), and 3.92 V at the end of the cathodic phase of the unforced
-pulse. The anodic current dips by up to 6% while WE crosses VMID (pair voltage about 2.2 to 3.8 V at typical),
-where the WE source stacked gate hands over from its follower level to its rest level; it is back within 2% from
-3.8 V up to 6.0 V. Both rows are open in signoff/pending. At slow the twenty mismatch seeds trimmed to within
-0.37%, from up to 2.03% untrimmed, with trim codes from -2 to +4. The startup run at slow left VPUMP at 2.57 V and
-VMID at 1.28 V after 200 us of idle with the pump off.
+pulse, so that row is open in signoff/pending. The block bench of the hbridge with the real mirrors shows 4.11 V
+on the same cascode at ff at the anodic edge after WE was forced in the gap, because src dips about 0.5 V below
+VMID for some 50 ns while the mirror current arrives through the bounded turn-on of the high-side driver.
+
+At slow the twenty mismatch seeds trimmed to within 0.37%, from up to 2.03% untrimmed, with trim codes from -2 to
++4. The startup run at slow left VPUMP at 2.57 V and VMID at 1.28 V after 200 us of idle with the pump off.
 
 A pulse transient of the whole macro (58 us, with about 530 pump clock edges) takes 60,000 to 65,000 time points,
 and the pulse bench at typical took 1,440 s of CPU with its trim. The DC runs of the trim and of the mismatch bench
