@@ -41,7 +41,7 @@ def failures(log):
 # Integration settings tried in turn when a run stops with a time step too small. The macro's coupled latches
 # flip within a few ps, and a run can stop at such an edge under one setting and pass under another.
 FALLBACKS = ("", ".options method=trap", ".options method=gear reltol=3e-4", ".options method=gear vntol=1e-5",
-             ".options method=trap trtol=1")
+             ".options method=trap trtol=1", ".options method=gear chgtol=1e-13", ".options method=trap reltol=3e-4")
 STEP_FAILURE = re.compile(r"timestep too small", re.I)
 
 
