@@ -169,12 +169,22 @@ Time step too small at a phase edge
   The whole macro stopped with a time step too small at the supply node, at random edges and corners, under every
   integration setting. The cause was the two device sizes far beyond the kit's length range (see the level
   shifters), and runs went through once they were gone. The benches decouple VDD with 100 pF and VDDL with 20 pF,
-  as the SoC's supply network does, run with gear integration at a relative tolerance of 1e-3, and repeat a run
-  that still stops with trapezoidal integration, then with gear at 3e-4.
+  as the SoC's supply network does, and run with gear integration at a relative tolerance of 1e-3. Runs still stop
+  at some edges, most often in the DC balance runs, whose WE source steps by 5 V in 50 ns, and at the pump enable.
+  Such a run is repeated with trapezoidal integration, then gear at 3e-4, gear with a voltage tolerance of 10 uV,
+  trapezoidal with a truncation tolerance of 1, gear with a charge tolerance of 0.1 fC and trapezoidal at 3e-4.
+  One mismatch sample needed the sixth of these. The startup run at fast stops 0.7 us after the first pump enable,
+  and the stress run with WE forced at typical and fast, under all seven. The cause inside the circuit is not
+  found yet, and those rows are open.
 
 Time step too small while the logic supply rises
   Runs stopped when an input of a level shifter rose together with VDDL, or sat high while VDDL rose. The benches
   now load the code, trim and enable registers only once VDDL has settled, as logic that resets low does.
+
+Bare CE in the balance runs
+  The DC balance runs left CE on 10 Mohm alone, and at about 1.2 V of the VDD ramp it fell at 38 V/us as the CE low
+  short turned on, which stopped the solver at the same point in every sample at slow. Both electrodes now carry
+  2 pF of pad and wiring capacitance, as on the other benches.
 
 False first point of the mismatch samples
   Six of twenty mismatch samples stopped at the first time point, with IREF at -1.9e17 V, because the bench drove

@@ -25,48 +25,44 @@ on the logic supply.
 
 ## Results
 
-The figures below come from the schematic (every block on transistors, estimated wire loads, no layout yet). Each
-was made by `signoff sim` of one bench at one corner on this commit's cells, or on the commit named in the note
-below the table. A dash marks a figure not run yet on these cells; CI prints every figure at every corner in
-build/signoff.log.
+The figures below come from the schematic (every block on transistors, estimated wire loads, no layout yet), from
+the one run of .ci/run on a clean clone of commit 2c80fc6, with the circuits and benches of this commit, on 8
+cores. The startup bench at fast stopped with a time step too small under every integration setting, so that run
+could not end in SIGNOFF OPEN, and the pump rise and startup rows were then put in signoff/pending. That change
+and this table came after the run and have not been through CI. The stress run at slow had not finished after 95
+minutes, when this table was written.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Phase charge error, whole macro (pulse) | at most 5% | 0.56% (a) | - | - |
-| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA (a) | - | - |
-| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.16% (a) | - | - |
-| Supply power, worse phase (pulse) | at most 3.2 mW | 1.68 mW (a) | | |
-| Pump efficiency (pulse) | at least 65% (stretch) | 81.1% (a) | | |
-| Cathodic compliance (compliance) | at least 4.5 V | 6.11 V (c) | - | - |
-| Anodic compliance (compliance) | at least 4.5 V | 6.10 V (c) | - | - |
-| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.37% worst, 2.03% untrimmed (d) | |
-| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 4.00 V (b), unmet | - | - |
-| Pump rise to 90% (startup) | at most 5 us | - | 1.81 us (b) | - |
-| Stray charge up to the first phase (startup) | at most 3 pC | - | 0.13 pC (b) | - |
+| Phase charge error, whole macro (pulse) | at most 5% | 0.58% | 0.24% | 1.12% |
+| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.6 uA | 150.3 uA | 151.2 uA |
+| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.165% | 0.037% | 0.262% |
+| Supply power, worse phase (pulse) | at most 3.2 mW | 1.66 mW | 1.46 mW | 1.88 mW |
+| Pump efficiency (pulse) | at least 65% (stretch) | 82.3% | 83.2% | 81.1% |
+| Trim code found (pulse) | | 0 | 0 | 0 |
+| Cathodic compliance (compliance) | at least 4.5 V | 6.11 V | 5.49 V | 6.68 V |
+| Anodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.61 V |
+| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.38% worst, 1.86% untrimmed | |
+| Largest device voltage at 3.6 V (stress) | at most 3.9 V | no value, open | not finished | no value, open |
+| Pump rise to 90% (startup) | at most 5 us | 1.58 us | 1.81 us | no value, open |
+| Stray charge up to the first phase (startup) | at most 3 pC | 0.16 pC | 0.13 pC | no value, open |
 
-(a) Run on the cells before the VDDL detector was shared and the level shifters' inverted outputs were held
-(commit "Shorter compliance, stress and startup runs"); the blocks in the current paths are unchanged since.
-(b) Run with the shared detector still inside both level_shifter_high copies (commit "Reference current ramps with
-its supply"), before it moved to its own cell.
-(c) The compliance deck at typical with this commit's hbridge and the cells of commit "Shorter compliance, stress
-and startup runs" otherwise. The hbridge block bench with the real mirrors gives 6.05, 6.64 and 5.47 V (anodic)
-and 6.06, 6.65 and 5.48 V (cathodic) at typical, fast and slow.
-(d) Run with this commit's cells except the shield of the WE source keeper (commit "Pad capacitance on both
-electrodes of the balance deck").
+The stress bench at typical and fast stops in its run with WE forced, with a time step too small under all seven
+integration settings, so the overstress row has no value there and stays open. An earlier run at typical (before
+the VDDL detector got its own cell and the WE source keeper its shield) gave 4.00 V, the drain-source voltage of
+the source mirror's output cascode while WE is forced through 1 kohm in the anodic state, and 3.92 V at the end of
+the cathodic phase of the unforced pulse. The block bench of the hbridge with the real mirrors shows 4.11 V on the
+same cascode at ff at the anodic edge after WE was forced in the gap, because src dips about 0.5 V below VMID for
+some 50 ns while the mirror current arrives through the bounded turn-on of the high-side driver.
 
-The worst device voltage at 3.6 V is the drain-source voltage of the source mirror's output cascode while WE is
-forced through 1 kohm in the anodic state (4.00 V), and 3.92 V at the end of the cathodic phase of the unforced
-pulse, so that row is open in signoff/pending. The block bench of the hbridge with the real mirrors shows 4.11 V
-on the same cascode at ff at the anodic edge after WE was forced in the gap, because src dips about 0.5 V below
-VMID for some 50 ns while the mirror current arrives through the bounded turn-on of the high-side driver.
+At slow the twenty mismatch seeds trimmed to within 0.38%, from up to 1.86% untrimmed, with trim codes from -3 to
++2. After 200 us of idle with the pump off the startup bench left VPUMP at 2.93 V and VMID at 1.46 V at typical.
 
-At slow the twenty mismatch seeds trimmed to within 0.37%, from up to 2.03% untrimmed, with trim codes from -2 to
-+4. The startup run at slow left VPUMP at 2.57 V and VMID at 1.28 V after 200 us of idle with the pump off.
-
-A pulse transient of the whole macro (58 us, with about 530 pump clock edges) takes 60,000 to 65,000 time points,
-and the pulse bench at typical took 1,440 s of CPU with its trim. The DC runs of the trim and of the mismatch bench
-still stop with a time step too small at some edges and are repeated under other integration settings, which
-costs a mismatch seed 160 to 510 s of CPU.
+The pulse bench took 1,680 s of CPU at typical, 1,790 s at fast and 3,300 s at slow, each with its trim (six or
+seven DC balance runs, one pulse on the held rail and one pulse with the pump working). A pump clock edge costs
+the solver 100 to 160 time points, so a pulse transient of 58 us takes 60,000 or more. Many runs still stop
+with a time step too small at an edge and are repeated under another integration setting, which costs a mismatch
+seed 250 to 510 s of CPU.
 
 ## Pins
 
