@@ -11,7 +11,7 @@ Xpull_yb yb a vss vss sg13_hv_nmos w=4u l=0.45u ; beats the load at 1.08 V, ss, 
 Xpull_y y ab vss vss sg13_hv_nmos w=4u l=0.45u
 Xload_yb yb y vdd vdd sg13_hv_pmos w=0.3u l=0.5u ; weak enough to flip, small gate for little coupling
 Xload_y y yb vdd vdd sg13_hv_pmos w=0.3u l=0.5u
-Xhold_yb vdd yb vdd vdd sg13_hv_pmos w=2u l=2u
+Xhold_yb vdd yb vdd vdd sg13_hv_pmos w=2u l=2u ; about 20 fF, keeps yb within its rails
 
 * rest while vddl is missing
 Xrest yb missing vss vss sg13_hv_nmos w=2u l=0.45u ; overrides Xload_yb

@@ -36,9 +36,8 @@ def deck(setup, code, trim, conditions):
         f"{CATHODIC[1]:g} {{2*vdd-0.95}} {anodic_level:g} 0.7)",
         "rwe we_source we 100",
         "rce ce 0 10meg",
-        # pad and wiring capacitance; a bare CE on 10 Mohm falls too fast at power-up and stops the solver
-        "cwe we 0 2p",
-        "cce ce 0 2p",
+        # a bare CE on 10 Mohm falls too fast at power-up and stops the solver
+        decks.pads(),
         decks.MACRO,
         ".control",
         "set filetype=binary",

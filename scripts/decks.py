@@ -118,6 +118,11 @@ def static_pins(levels):
     return "\n".join(lines)
 
 
+def pads(parasitic="2p"):
+    """Pad and wiring capacitance of both electrodes."""
+    return f"cwe we 0 {parasitic}\ncce ce 0 {parasitic}"
+
+
 def electrode_load(parasitic="2p"):
     """Electrode pair: 4 kohm of solution, 500 nF of double layer parallel 10 Mohm faradaic."""
     return "\n".join([
@@ -125,6 +130,5 @@ def electrode_load(parasitic="2p"):
         "rsolution load_ce load_middle 4k",
         "cdouble load_middle we 500n",
         "rfaradaic load_middle we 10meg",
-        f"cwe we 0 {parasitic}",
-        f"cce ce 0 {parasitic}",
+        pads(parasitic),
     ])

@@ -38,8 +38,9 @@ def failures(log):
     return found
 
 
-# Integration settings tried in turn when a run stops with a time step too small. The macro's coupled latches
-# flip within a few ps, and a run can stop at such an edge under one setting and pass under another.
+# Integration settings tried in turn when a run stops with a time step too small. At a fast internal edge the
+# first Newton iterate can push a small node past a rail, the PSP model has no voltage limiting, and the iterates
+# run away to NaN, which every smaller retry inherits. Another setting steps differently and often passes that edge.
 FALLBACKS = ("", ".options method=trap", ".options method=gear reltol=3e-4", ".options method=gear vntol=1e-5",
              ".options method=trap trtol=1", ".options method=gear chgtol=1e-13", ".options method=trap reltol=3e-4")
 STEP_FAILURE = re.compile(r"timestep too small", re.I)
