@@ -79,6 +79,12 @@ VDDL detector beyond the kit's length range
   pull-up of a diode-connected PMOS and a VDDL-gated PMOS of 0.3/10 um each, and the pump starts from a
   0.3/10 um PMOS diode.
 
+Two detectors on one net
+  The first shared detector sat in both level_shifter_high copies, and their output inverters drove VDDL_MISSING in
+  parallel. With a few millivolts of threshold mismatch they fought for microseconds on a slow VDDL ramp, drew
+  tenths of a milliampere and left the net near the NMOS threshold. The detector is now a cell of its own, placed
+  once.
+
 Detector pull-up lost to body effect
   The first stacked pull-up kept both devices in a well on VDD, and body effect cut its current to about 20 nA.
   Each device now sits in its own well.
@@ -185,6 +191,10 @@ Bare CE in the balance runs
   The DC balance runs left CE on 10 Mohm alone, and at about 1.2 V of the VDD ramp it fell at 38 V/us as the CE low
   short turned on, which stopped the solver at the same point in every sample at slow. Both electrodes now carry
   2 pF of pad and wiring capacitance, as on the other benches.
+
+Logic-loss window past the end of the run
+  The shortened startup run ended at 360 us, exactly where the window of the logic-loss charge ended, and the
+  bench refused the window, so the first startup run at slow gave no figures. The window now ends at 355 us.
 
 False first point of the mismatch samples
   Six of twenty mismatch samples stopped at the first time point, with IREF at -1.9e17 V, because the bench drove

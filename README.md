@@ -27,10 +27,9 @@ on the logic supply.
 
 The figures below come from the schematic (every block on transistors, estimated wire loads, no layout yet), from
 the one run of .ci/run on a clean clone of commit 2c80fc6, with the circuits and benches of this commit, on 8
-cores. The startup bench at fast stopped with a time step too small under every integration setting, so that run
-could not end in SIGNOFF OPEN, and the pump rise and startup rows were then put in signoff/pending. That change
-and this table came after the run and have not been through CI. The stress run at slow had not finished after 95
-minutes, when this table was written.
+cores, which took 6,277 s in signoff and ended SIGNOFF FAIL. The startup bench at fast stopped with a time step
+too small under every integration setting, and the pump rise and startup rows were not yet in signoff/pending;
+they were put there after that run.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -43,15 +42,16 @@ minutes, when this table was written.
 | Cathodic compliance (compliance) | at least 4.5 V | 6.11 V | 5.49 V | 6.68 V |
 | Anodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.61 V |
 | Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.38% worst, 1.86% untrimmed | |
-| Largest device voltage at 3.6 V (stress) | at most 3.9 V | no value, open | not finished | no value, open |
+| Largest device voltage at 3.6 V (stress) | at most 3.9 V | no value, open | 4.00 V, open | no value, open |
 | Pump rise to 90% (startup) | at most 5 us | 1.58 us | 1.81 us | no value, open |
 | Stray charge up to the first phase (startup) | at most 3 pC | 0.16 pC | 0.13 pC | no value, open |
 
 The stress bench at typical and fast stops in its run with WE forced, with a time step too small under all seven
-integration settings, so the overstress row has no value there and stays open. An earlier run at typical (before
-the VDDL detector got its own cell and the WE source keeper its shield) gave 4.00 V, the drain-source voltage of
-the source mirror's output cascode while WE is forced through 1 kohm in the anodic state, and 3.92 V at the end of
-the cathodic phase of the unforced pulse. The block bench of the hbridge with the real mirrors shows 4.11 V on the
+integration settings, so the overstress row has no value there. At slow the worst is 4.00 V from drain to well of
+the source mirror's output cascode while CE is forced in the anodic state, so the row stays open. An earlier run
+at typical (before the VDDL detector got its own cell and the WE source keeper its shield) gave 4.00 V, the
+drain-source voltage of the same cascode while WE is forced through 1 kohm in the anodic state, and 3.92 V at the
+end of the cathodic phase of the unforced pulse. The block bench of the hbridge with the real mirrors shows 4.11 V on the
 same cascode at ff at the anodic edge after WE was forced in the gap, because src dips about 0.5 V below VMID for
 some 50 ns while the mirror current arrives through the bounded turn-on of the high-side driver.
 
