@@ -39,8 +39,10 @@ Xsink_off_n sink_off sink_on vmid vss sg13_hv_nmos w=0.5u l=10u ng=1   $ weakest
 
 * sink stacked gate, rest at vdd
 * the pmos rest device takes over when the pump is off and hr is too low for the nmos ones
-Xsink_rest_cmd vdd sink_off gate_sink vss sg13_hv_nmos w=2u l=0.45u ng=1   $ moves a 20 um gate in ns
-Xsink_rest_side vdd below_hi_we gate_sink vss sg13_hv_nmos w=2u l=0.45u ng=1   $ moves a 20 um gate in ns
+* the nmos rest devices are weak on purpose. wider ones drop the gate and the middle node by 1.3 V in under
+* 1 ns when we falls past the reference with the sink on, and the transient stops at that edge
+Xsink_rest_cmd vdd sink_off gate_sink vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
+Xsink_rest_side vdd below_hi_we gate_sink vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
 Xsink_rest_pump gate_sink high_we vdd gate_sink sg13_hv_pmos w=2u l=0.4u ng=1   $ only works with the pump off
 Xsink_follow_side sink_link below_hi_we vddf vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
 Xsink_follow_cmd gate_sink sink_off sink_link vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf

@@ -60,4 +60,8 @@ cwire_vmid vmid vss 100f
 cwire_vpump vpump vss 300f
 cwire_we we vss 150f
 cwire_ce ce vss 150f
+
+* flying capacitor bottom plates over substrate, reached by name because the pump has no pins for them
+cwire_bottom_a xpump.bottom_a vss 0.5p
+cwire_bottom_b xpump.bottom_b vss 0.5p
 .ends stimulator
