@@ -53,6 +53,22 @@ cwire_ce_lowb ce_low_onb vss 60f
 cwire_we_low we_low_on vss 60f
 cwire_we_lowb we_low_onb vss 60f
 cwire_dac dac_out vss 80f
+cwire_c0 c0 vss 30f
+cwire_c1 c1 vss 30f
+cwire_c2 c2 vss 30f
+cwire_c3 c3 vss 30f
+cwire_c0b c0b vss 30f
+cwire_c1b c1b vss 30f
+cwire_c2b c2b vss 30f
+cwire_c3b c3b vss 30f
+cwire_t0 t0 vss 60f
+cwire_t1 t1 vss 60f
+cwire_t2 t2 vss 60f
+cwire_t3 t3 vss 60f
+cwire_t0b t0b vss 60f
+cwire_t1b t1b vss 60f
+cwire_t2b t2b vss 60f
+cwire_t3b t3b vss 60f
 cwire_ce_gate ce_gate vss 80f
 cwire_source_gate source_gate vss 60f
 cwire_source_gateb source_gateb vss 60f

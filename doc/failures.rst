@@ -158,6 +158,13 @@ Source mirror cascode at the anodic edge
   arrives only through the bounded turn-on of the high-side driver, so src dips about 0.5 V below VMID for about
   50 ns. The earlier block bench used stand-ins for the mirrors and missed it. Not mended yet.
 
+Sink trim switch at the end of the cathodic phase
+  With the stress scan at a 2 ns step, the unforced pulse at 3.6 V shows 4.11 V at typical and 4.06 V at fast from
+  drain to source of an off trim switch of the sink mirror, for a few tens of nanoseconds after SINK_EN falls. WE is
+  still near 6.4 V and the stacked gate is still on VDDF, so the switches' common drain (the sink node) follows up
+  to about 3.8 V, while the falling cascode gate kicks the off switch's source to -0.33 V. The earlier scan at a
+  10 ns step saw 3.92 V at that edge. Not mended yet.
+
 Benches
 -------
 
@@ -179,9 +186,24 @@ Time step too small at a phase edge
   at some edges, most often in the DC balance runs, whose WE source steps by 5 V in 50 ns, and at the pump enable.
   Such a run is repeated with trapezoidal integration, then gear at 3e-4, gear with a voltage tolerance of 10 uV,
   trapezoidal with a truncation tolerance of 1, gear with a charge tolerance of 0.1 fC and trapezoidal at 3e-4.
-  One mismatch sample needed the sixth of these. The startup run at fast stops 0.7 us after the first pump enable,
-  and the stress run with WE forced at typical and fast, under all seven. The cause inside the circuit is not
-  found yet, and those rows are open.
+  One mismatch sample needed the sixth of these. The startup run at fast stopped 0.7 us after the first pump
+  enable, and the stress run with WE forced at typical and fast, under all seven. The cause is the next entry.
+
+Newton runaway at fast internal edges
+  The remaining stops were not at a discontinuous device. At a fast internal edge the first Newton iterate pushed
+  a small node several volts past a rail. The kit's PSP model has no voltage limiting, so the forward junction
+  current grew with every iterate until the solution reached NaN within one attempt. ngspice starts each shorter
+  retry from that iterate, so every retry fails at once, and the log names only the first node it checks (vdd).
+  Three sites stopped runs again and again. The flying capacitors' bottom plates had no capacitance to the
+  substrate in the macro netlist, so both plates of a capacitor jumped together by tens of volts in the first
+  iterate of a clock edge. The rest devices of the WE sink's stacked gate pulled it from VDDF to VDD in under 1 ns
+  when WE fell past the reference with the sink on. The code and trim shifter outputs had no wire load and swung
+  far below ground in the iterates of the register load edge. The top netlist now carries 0.5 pF on each bottom
+  plate (the pump bench's estimate) and 30 to 60 fF on the code and trim nets, and the rest devices are 0.5/2 um,
+  which return the gate in about 3 ns. The startup run at fast then goes through at its own step. The stress decks
+  run at a largest step of 2 ns, which the scan needs anyway to see short peaks, and a stopped run is now repeated
+  at 2 ns and 1 ns rather than with other tolerances, which had not helped. The bottom-plate load costs the pump
+  about 65 uW at 3.6 V.
 
 Time step too small while the logic supply rises
   Runs stopped when an input of a level shifter rose together with VDDL, or sat high while VDDL rose. The benches

@@ -38,12 +38,41 @@ def failures(log):
     return found
 
 
-# Integration settings tried in turn when a run stops with a time step too small. At a fast internal edge the
-# first Newton iterate can push a small node past a rail, the PSP model has no voltage limiting, and the iterates
-# run away to NaN, which every smaller retry inherits. Another setting steps differently and often passes that edge.
-FALLBACKS = ("", ".options method=trap", ".options method=gear reltol=3e-4", ".options method=gear vntol=1e-5",
-             ".options method=trap trtol=1", ".options method=gear chgtol=1e-13", ".options method=trap reltol=3e-4")
+# Integration settings tried in turn when a run stops with a time step too small: extra options and a largest time
+# step, or None for the deck's own. At a fast internal edge the first Newton iterate can push a small node past a
+# rail, the PSP model has no voltage limiting, and the iterates run away to NaN, which every smaller retry inherits.
+# A shorter largest step keeps that first iterate closer, and another method or tolerance steps differently past
+# the edge.
+FALLBACKS = (("", None), (".options method=trap", None), ("", 2e-9), (".options method=trap", 2e-9),
+             (".options method=gear reltol=3e-4", None), (".options method=trap trtol=1", None), ("", 1e-9),
+             (".options method=trap", 1e-9), (".options method=gear reltol=3e-4", 1e-9))
 STEP_FAILURE = re.compile(r"timestep too small", re.I)
+TRAN = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+)(?:[ \t]+(\S+)(?:[ \t]+(\S+))?)?(.*)$", re.I | re.M)
+
+
+def seconds_of(text):
+    """A SPICE time such as 10n or 2e-9 in seconds."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(f|p|n|u|m)?s?", text.strip(), re.I)
+    if not found:
+        raise SpiceError(f"unreadable time {text!r}")
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[found.group(2) and found.group(2).lower()]
+    return float(found.group(1)) * scale
+
+
+def limit_step(deck, step):
+    """The deck with the largest time step of its one tran command cut to step, where the deck allows more."""
+    lines = TRAN.findall(deck)
+    if len(lines) != 1:
+        raise SpiceError(f"the deck has {len(lines)} tran commands, so its step can't be limited")
+
+    def cut(found):
+        head, start, largest, rest = found.group(1), found.group(2) or "0", found.group(3), found.group(4)
+        seconds_of(start)
+        if largest is not None and seconds_of(largest) <= step:
+            return found.group(0)
+        return f"{head} {start} {step:g}{rest}"
+
+    return TRAN.sub(cut, deck, count=1)
 
 
 def run(deck, folder, name):
@@ -54,11 +83,18 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     if "\n.control" not in deck:
         raise SpiceError(f"the deck {name} has no .control section")
-    seconds = 0.0
-    for attempt, options in enumerate(FALLBACKS):
+    seconds, tried, stopped = 0.0, set(), None
+    for attempt, (options, step) in enumerate(FALLBACKS):
         stem = name if not attempt else f"{name}.retry{attempt}"
         path = folder / f"{stem}.sp"
         text = deck.replace("\n.control", f"\n{options}\n.control", 1) if options else deck
+        text = limit_step(text, step) if step else text
+        if text in tried:
+            continue
+        tried.add(text)
+        if stopped:
+            print(f"note: {stopped} stopped with a time step too small; repeated with {options or 'the deck options'} "
+                  f"and {f'a largest step of {step:g} s' if step else 'its own largest step'}")
         path.write_text(text if text.endswith("\n") else text + "\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -66,15 +102,15 @@ def run(deck, folder, name):
         log = done.stdout + done.stderr
         (folder / f"{stem}.log").write_text(log)
         bad = failures(log)
-        if bad and STEP_FAILURE.search(bad[0]) and attempt + 1 < len(FALLBACKS):
-            print(f"note: {path.name} stopped with a time step too small; repeated with {FALLBACKS[attempt + 1]}")
+        if bad and STEP_FAILURE.search(bad[0]):
+            stopped = path.name
             continue
         if done.returncode != 0:
             raise SpiceError(f"ngspice exited {done.returncode} on {path}")
         if bad:
             raise SpiceError(f"ngspice failed on {path}: {bad[0]}")
         return log, seconds
-    raise SpiceError(f"no setting completed {name}")
+    raise SpiceError(f"no setting completed {name}; the last one stopped in {stopped} with a time step too small")
 
 
 def link_model(folder, model):

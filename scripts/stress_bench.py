@@ -29,6 +29,8 @@ WIDTHS = (0.5e-6, 0.5e-6, 0.2e-6, 0.2e-6, 0.2e-6, 0.2e-6)
 MARGIN = 0.2e-6
 # a gap of one clock between opposite enables, as the sequencer keeps
 BREAK = 0.1e-6
+# the scan reads saved points, so a peak shorter than the step would be missed
+STEP = "2n"
 
 
 def schedule():
@@ -88,7 +90,7 @@ def forced_deck(setup, electrode, nodes, vdd):
         ".control",
         "set filetype=binary",
         *save_lines(nodes),
-        f"tran 5n {stop:g} 0 10n",
+        f"tran 5n {stop:g} 0 {STEP}",
         "write stress.raw",
         "quit",
         ".endc",
@@ -110,7 +112,7 @@ def pulse_deck(setup, nodes, model):
         "set filetype=binary",
         *save_lines(nodes),
         "save v(seq_pump_en) v(seq_sink_en) v(seq_source_en) v(seq_we_low)",
-        "tran 5n 25u 0 10n",
+        f"tran 5n 25u 0 {STEP}",
         "write stress.raw",
         "quit",
         ".endc",

@@ -171,6 +171,59 @@ def test_a_run_stopped_by_its_time_step_is_repeated_with_another_setting(tmp_pat
     assert (tmp_path / "case.retry1.log").exists()
 
 
+def test_later_settings_cut_the_largest_step(tmp_path, monkeypatch):
+    import subprocess
+
+    import spicerun
+
+    calls = []
+
+    def fake(argv, cwd, capture_output, text):
+        calls.append((cwd / argv[-1]).read_text())
+        log = "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n" if len(calls) < 4 else "done\n"
+        return subprocess.CompletedProcess(argv, 0, log, "")
+
+    monkeypatch.setattr(spicerun.subprocess, "run", fake)
+    spicerun.run("* deck\nr1 a 0 1\n.control\ntran 5n 26u 0 10n\n.endc\n.end\n", tmp_path, "case")
+    assert len(calls) == 4
+    assert "tran 5n 26u 0 10n\n" in calls[0] and "tran 5n 26u 0 10n\n" in calls[1]
+    assert "tran 5n 26u 0 2e-09\n" in calls[2] and ".options" not in calls[2]
+    assert "tran 5n 26u 0 2e-09\n" in calls[3] and ".options method=trap\n.control" in calls[3]
+
+
+def test_a_setting_that_leaves_the_deck_as_it_was_is_not_run_again(tmp_path, monkeypatch):
+    import subprocess
+
+    import spicerun
+
+    calls = []
+
+    def fake(argv, cwd, capture_output, text):
+        calls.append((cwd / argv[-1]).read_text())
+        log = "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n" if len(calls) < 3 else "done\n"
+        return subprocess.CompletedProcess(argv, 0, log, "")
+
+    monkeypatch.setattr(spicerun.subprocess, "run", fake)
+    spicerun.run("* deck\nr1 a 0 1\n.control\ntran 5n 26u 0 2n\n.endc\n.end\n", tmp_path, "case")
+    assert len(calls) == 3
+    assert ".options method=trap\n.control" in calls[1] and "tran 5n 26u 0 2n\n" in calls[1]
+    assert ".options method=gear reltol=3e-4\n.control" in calls[2] and "tran 5n 26u 0 2n\n" in calls[2]
+    assert not (tmp_path / "case.retry2.sp").exists() and not (tmp_path / "case.retry3.sp").exists()
+    assert (tmp_path / "case.retry4.sp").exists()
+
+
+def test_step_limit_keeps_a_shorter_step_and_refuses_an_unreadable_tran():
+    import spicerun
+
+    assert spicerun.limit_step("tran 1n 1u\n", 2e-9) == "tran 1n 1u 0 2e-09\n"
+    assert spicerun.limit_step("tran 1n 1u 0 1n uic\n", 2e-9) == "tran 1n 1u 0 1n uic\n"
+    assert spicerun.limit_step("tran 5n 360u 10u 20n\n", 2e-9) == "tran 5n 360u 10u 2e-09\n"
+    assert spicerun.seconds_of("20n") == pytest.approx(2e-8)
+    for deck in ("op\n", "tran 1n 1u\ntran 1n 2u\n", "tran 1n 1u 0 ten\n", "tran 1n 1u uic\n"):
+        with pytest.raises(spicerun.SpiceError):
+            spicerun.limit_step(deck, 2e-9)
+
+
 def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
     import subprocess
 
