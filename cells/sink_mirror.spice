@@ -15,21 +15,22 @@ xout_cascode output_top cascode output_tap vss sg13_hv_nmos w=192u l=1u ng=32
 xout_shield sink vdd output_top vss sg13_hv_nmos w=20u l=0.45u ng=4     $ under 30 mV at 150 uA with the drain at 0.6 V
 
 * trim bank, 1 2 4 8 fingers of the input's 40, sign bit inverted
+* the switches hang below the shield, so an off switch never blocks more than VDD
 xtrim0_mirror trim0_tap mirror vss vss sg13_hv_nmos w=1.5u l=2u ng=1
 xtrim0_cascode trim0_top cascode trim0_tap vss sg13_hv_nmos w=1u l=1u ng=1
-xtrim0_switch sink t0 trim0_top vss sg13_hv_nmos w=1u l=0.45u ng=1
+xtrim0_switch output_top t0 trim0_top vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 xtrim1_mirror trim1_tap mirror vss vss sg13_hv_nmos w=3u l=2u ng=2
 xtrim1_cascode trim1_top cascode trim1_tap vss sg13_hv_nmos w=2u l=1u ng=1
-xtrim1_switch sink t1 trim1_top vss sg13_hv_nmos w=1u l=0.45u ng=1
+xtrim1_switch output_top t1 trim1_top vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 xtrim2_mirror trim2_tap mirror vss vss sg13_hv_nmos w=6u l=2u ng=4
 xtrim2_cascode trim2_top cascode trim2_tap vss sg13_hv_nmos w=4u l=1u ng=1
-xtrim2_switch sink t2 trim2_top vss sg13_hv_nmos w=2u l=0.45u ng=1
+xtrim2_switch output_top t2 trim2_top vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 xtrim3_mirror trim3_tap mirror vss vss sg13_hv_nmos w=12u l=2u ng=8
 xtrim3_cascode trim3_top cascode trim3_tap vss sg13_hv_nmos w=8u l=1u ng=2
-xtrim3_switch sink t3b trim3_top vss sg13_hv_nmos w=4u l=0.45u ng=1
+xtrim3_switch output_top t3b trim3_top vss sg13_hv_nmos w=4u l=0.45u ng=1
 
 * output enable
 xsink_pass cascode sink_en iin vss sg13_hv_nmos w=2u l=0.45u ng=1

@@ -13,7 +13,14 @@ xstack shield vdd copy vss sg13_hv_nmos w=20u l=1u ng=4              $ copy node
 
 * output, gain 5
 xout_mirror output_tap mirror vpump vpump sg13_hv_pmos w=400u l=2u ng=200   $ 5 x the input
-xout_cascode src cascode output_tap vpump sg13_hv_pmos w=300u l=1u ng=20
+xout_cascode output_top cascode output_tap vpump sg13_hv_pmos w=300u l=1u ng=20
+
+* output shield
+* at an anodic edge that finds WE low, src dips to about VMID - 0.5 V before this output conducts. the shield
+* turns off as src falls, so the cascode keeps its drain near VMID. its well follows the higher of source and drain
+xout_shield src vdd output_top shield_well sg13_hv_pmos w=200u l=0.4u ng=20   $ under 4 mV at 150 uA near the compliance limit
+xshield_well_top shield_well src output_top shield_well sg13_hv_pmos w=1u l=0.4u ng=1   $ well charge only
+xshield_well_src shield_well output_top src shield_well sg13_hv_pmos w=1u l=0.4u ng=1   $ well charge only
 
 * output switch, hs low is on
 xoutput_on cascode hs bias vpump sg13_hv_pmos w=2u l=0.4u ng=1

@@ -50,13 +50,16 @@ Blocks
    * - sink_mirror
      - NMOS cascode mirror with its taps near 0.25 V (an rppd drop between the cascode and mirror gates). Fixed
        output of 192 of 200 fingers and a trim bank of 1, 2, 4 and 8 fingers, the top bit inverted. A shield NMOS
-       with its gate on VDD above the output cascode takes the drain swing, against impact ionization. The output
+       with its gate on VDD above the output cascode and the trim switches takes the drain swing, against impact
+       ionization and against overstress of an off trim switch when SINK_EN falls. The output
        cascode gates are switched between their bias and ground by SINK_EN. Gain-1 copy branch of 120 um2 of gate,
        on while PUMP_EN is high and SINK_EN low, with PMOS keepers holding the copy node at VDD while it is off.
    * - source_mirror
      - PMOS cascode mirror on VPUMP, gain 5. Its input diode takes the copy current through a diode-connected NMOS
        shield and a stacked NMOS with its gate on VDD. The output cascode gate is switched between its bias and
-       VPUMP by the WE source high-side driver.
+       VPUMP by the WE source high-side driver. A PMOS shield with its gate on VDD, in a well that follows the
+       higher of its source and drain, keeps the cascode's drain near VMID while the bridge node dips at an anodic
+       edge.
    * - midrail
      - Electrode copies clamped at VMID feed HR, the highest of VPUMP, WE and CE, through PMOS selectors (the VPUMP
        selector is gated from VMID so it always conducts). A divider of 2 x 200 kohm rppd with a replica PMOS diode

@@ -155,15 +155,21 @@ Source keeper drained the anodic current
 Source mirror cascode at the anodic edge
   At ff and 3.6 V, with WE forced in the gap, the source mirror's output cascode saw 4.11 V from drain to well at
   the next anodic edge. The stacked gate reaches VMIDF within nanoseconds of SOURCE_EN, while the mirror current
-  arrives only through the bounded turn-on of the high-side driver, so src dips about 0.5 V below VMID for about
-  50 ns. The earlier block bench used stand-ins for the mirrors and missed it. Not mended yet.
+  arrives only through the bounded turn-on of the high-side driver, about 80 ns later, so src dips to about VMID -
+  0.5 V. The earlier block bench used stand-ins for the mirrors and missed it. A PMOS shield with its gate on VDD
+  now sits between the cascode and src and turns off as src falls. With its well tied to the cascode side, well
+  leakage pulled that node 0.3 V below src after the pump enable, so the well follows the higher of source and
+  drain. The hbridge block bench with WE forced gives 3.65 V for that edge at ff and tt, and the anodic compliance
+  moves by 1 mV.
 
 Sink trim switch at the end of the cathodic phase
-  With the stress scan at a 2 ns step, the unforced pulse at 3.6 V shows 4.11 V at typical and 4.06 V at fast from
+  With the stress scan at a 2 ns step, the unforced pulse at 3.6 V showed 4.11 V at typical and 4.06 V at fast from
   drain to source of an off trim switch of the sink mirror, for a few tens of nanoseconds after SINK_EN falls. WE is
-  still near 6.4 V and the stacked gate is still on VDDF, so the switches' common drain (the sink node) follows up
-  to about 3.8 V, while the falling cascode gate kicks the off switch's source to -0.33 V. The earlier scan at a
-  10 ns step saw 3.92 V at that edge. Not mended yet.
+  still near 6.4 V and the stacked gate still on VDDF, so the sink node follows up to about 3.8 V, while the falling
+  cascode gate kicks the off switch's source to -0.33 V. The earlier scan at a 10 ns step saw 3.92 V at that edge.
+  The trim switches now hang below the shield NMOS, like the fixed output, so an off switch blocks at most VDD less
+  a threshold. The hbridge block bench no longer shows the trim switches among its worst devices, and the cathodic
+  current at tt moves by 4 nA.
 
 Benches
 -------

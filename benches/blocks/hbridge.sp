@@ -221,16 +221,16 @@ Bstress_sink_out_cascode stress_sink_out_cascode 0 V={max(max(abs(v(xsink.cascod
 Bstress_sink_out_shield stress_sink_out_shield 0 V={max(max(abs(v(vdd)-v(xsink.output_top)),abs(v(vdd)-v(sink))),abs(v(sink)-v(xsink.output_top)))}
 Bstress_sink_trim0_mirror stress_sink_trim0_mirror 0 V={max(max(abs(v(xsink.mirror)),abs(v(xsink.mirror)-v(xsink.trim0_tap))),abs(v(xsink.trim0_tap)))}
 Bstress_sink_trim0_cascode stress_sink_trim0_cascode 0 V={max(max(abs(v(xsink.cascode)-v(xsink.trim0_tap)),abs(v(xsink.cascode)-v(xsink.trim0_top))),abs(v(xsink.trim0_top)-v(xsink.trim0_tap)))}
-Bstress_sink_trim0_switch stress_sink_trim0_switch 0 V={max(max(abs(v(t0)-v(xsink.trim0_top)),abs(v(t0)-v(sink))),abs(v(sink)-v(xsink.trim0_top)))}
+Bstress_sink_trim0_switch stress_sink_trim0_switch 0 V={max(max(abs(v(t0)-v(xsink.trim0_top)),abs(v(t0)-v(xsink.output_top))),abs(v(xsink.output_top)-v(xsink.trim0_top)))}
 Bstress_sink_trim1_mirror stress_sink_trim1_mirror 0 V={max(max(abs(v(xsink.mirror)),abs(v(xsink.mirror)-v(xsink.trim1_tap))),abs(v(xsink.trim1_tap)))}
 Bstress_sink_trim1_cascode stress_sink_trim1_cascode 0 V={max(max(abs(v(xsink.cascode)-v(xsink.trim1_tap)),abs(v(xsink.cascode)-v(xsink.trim1_top))),abs(v(xsink.trim1_top)-v(xsink.trim1_tap)))}
-Bstress_sink_trim1_switch stress_sink_trim1_switch 0 V={max(max(abs(v(t1)-v(xsink.trim1_top)),abs(v(t1)-v(sink))),abs(v(sink)-v(xsink.trim1_top)))}
+Bstress_sink_trim1_switch stress_sink_trim1_switch 0 V={max(max(abs(v(t1)-v(xsink.trim1_top)),abs(v(t1)-v(xsink.output_top))),abs(v(xsink.output_top)-v(xsink.trim1_top)))}
 Bstress_sink_trim2_mirror stress_sink_trim2_mirror 0 V={max(max(abs(v(xsink.mirror)),abs(v(xsink.mirror)-v(xsink.trim2_tap))),abs(v(xsink.trim2_tap)))}
 Bstress_sink_trim2_cascode stress_sink_trim2_cascode 0 V={max(max(abs(v(xsink.cascode)-v(xsink.trim2_tap)),abs(v(xsink.cascode)-v(xsink.trim2_top))),abs(v(xsink.trim2_top)-v(xsink.trim2_tap)))}
-Bstress_sink_trim2_switch stress_sink_trim2_switch 0 V={max(max(abs(v(t2)-v(xsink.trim2_top)),abs(v(t2)-v(sink))),abs(v(sink)-v(xsink.trim2_top)))}
+Bstress_sink_trim2_switch stress_sink_trim2_switch 0 V={max(max(abs(v(t2)-v(xsink.trim2_top)),abs(v(t2)-v(xsink.output_top))),abs(v(xsink.output_top)-v(xsink.trim2_top)))}
 Bstress_sink_trim3_mirror stress_sink_trim3_mirror 0 V={max(max(abs(v(xsink.mirror)),abs(v(xsink.mirror)-v(xsink.trim3_tap))),abs(v(xsink.trim3_tap)))}
 Bstress_sink_trim3_cascode stress_sink_trim3_cascode 0 V={max(max(abs(v(xsink.cascode)-v(xsink.trim3_tap)),abs(v(xsink.cascode)-v(xsink.trim3_top))),abs(v(xsink.trim3_top)-v(xsink.trim3_tap)))}
-Bstress_sink_trim3_switch stress_sink_trim3_switch 0 V={max(max(abs(v(t3b)-v(xsink.trim3_top)),abs(v(t3b)-v(sink))),abs(v(sink)-v(xsink.trim3_top)))}
+Bstress_sink_trim3_switch stress_sink_trim3_switch 0 V={max(max(abs(v(t3b)-v(xsink.trim3_top)),abs(v(t3b)-v(xsink.output_top))),abs(v(xsink.output_top)-v(xsink.trim3_top)))}
 Bstress_sink_sink_pass stress_sink_sink_pass 0 V={max(max(abs(v(sink_en)-v(iin)),abs(v(sink_en)-v(xsink.cascode))),abs(v(xsink.cascode)-v(iin)))}
 Bstress_sink_sink_pull stress_sink_sink_pull 0 V={max(max(abs(v(sink_enb)),abs(v(sink_enb)-v(xsink.cascode))),abs(v(xsink.cascode)))}
 Bstress_sink_copy_mirror stress_sink_copy_mirror 0 V={max(max(abs(v(xsink.mirror)),abs(v(xsink.mirror)-v(xsink.copy_tap))),abs(v(xsink.copy_tap)))}
@@ -244,7 +244,10 @@ Bstress_source_in_cascode stress_source_in_cascode 0 V={max(max(max(max(abs(v(xs
 Bstress_source_shield stress_source_shield 0 V={abs(v(xsource.bias)-v(xsource.shield))}
 Bstress_source_stack stress_source_stack 0 V={max(max(abs(v(vdd)-v(copy)),abs(v(vdd)-v(xsource.shield))),abs(v(xsource.shield)-v(copy)))}
 Bstress_source_out_mirror stress_source_out_mirror 0 V={max(max(abs(v(xsource.mirror)-v(vpump)),abs(v(xsource.mirror)-v(xsource.output_tap))),abs(v(xsource.output_tap)-v(vpump)))}
-Bstress_source_out_cascode stress_source_out_cascode 0 V={max(max(max(max(abs(v(xsource.cascode)-v(xsource.output_tap)),abs(v(xsource.cascode)-v(src))),abs(v(src)-v(xsource.output_tap))),abs(v(src)-v(vpump))),abs(v(xsource.output_tap)-v(vpump)))}
+Bstress_source_out_cascode stress_source_out_cascode 0 V={max(max(max(max(abs(v(xsource.cascode)-v(xsource.output_tap)),abs(v(xsource.cascode)-v(xsource.output_top))),abs(v(xsource.output_top)-v(xsource.output_tap))),abs(v(xsource.output_top)-v(vpump))),abs(v(xsource.output_tap)-v(vpump)))}
+Bstress_source_out_shield stress_source_out_shield 0 V={max(max(max(max(abs(v(vdd)-v(xsource.output_top)),abs(v(vdd)-v(src))),abs(v(src)-v(xsource.output_top))),abs(v(src)-v(xsource.shield_well))),abs(v(xsource.output_top)-v(xsource.shield_well)))}
+Bstress_source_shield_well_top stress_source_shield_well_top 0 V={max(max(abs(v(src)-v(xsource.shield_well)),abs(v(src)-v(xsource.output_top))),abs(v(xsource.output_top)-v(xsource.shield_well)))}
+Bstress_source_shield_well_src stress_source_shield_well_src 0 V={max(max(abs(v(xsource.output_top)-v(xsource.shield_well)),abs(v(xsource.output_top)-v(src))),abs(v(src)-v(xsource.shield_well)))}
 Bstress_source_output_on stress_source_output_on 0 V={max(max(max(max(abs(v(hs)-v(xsource.bias)),abs(v(hs)-v(xsource.cascode))),abs(v(xsource.cascode)-v(xsource.bias))),abs(v(xsource.cascode)-v(vpump))),abs(v(xsource.bias)-v(vpump)))}
 Bstress_source_output_off stress_source_output_off 0 V={max(max(abs(v(hsb)-v(vpump)),abs(v(hsb)-v(xsource.cascode))),abs(v(xsource.cascode)-v(vpump)))}
 
@@ -297,7 +300,8 @@ save v(we) v(ce) v(interface) v(vdd) v(vpump) v(vmid) v(hr) v(sink) v(src) v(hs)
 + v(stress_sink_trim3_switch) v(stress_sink_sink_pass) v(stress_sink_sink_pull) v(stress_sink_copy_mirror)
 + v(stress_sink_copy_cascode) v(stress_sink_copy_gap) v(stress_sink_copy_pump) v(stress_sink_keep_pump)
 + v(stress_sink_keep_sink) v(stress_source_in_mirror) v(stress_source_in_cascode) v(stress_source_shield)
-+ v(stress_source_stack) v(stress_source_out_mirror) v(stress_source_out_cascode) v(stress_source_output_on)
++ v(stress_source_stack) v(stress_source_out_mirror) v(stress_source_out_cascode) v(stress_source_out_shield)
++ v(stress_source_shield_well_top) v(stress_source_shield_well_src) v(stress_source_output_on)
 + v(stress_source_output_off)
 
 * one pulse, then the same pulse with the pair voltage swept
@@ -416,7 +420,7 @@ while pass < 2
     let mask = (time ge starts[index]) and (time le stops[index])
     let top = 0
     set top_device = none
-    foreach monitor stress_midrail_copy_we stress_midrail_keep_we stress_midrail_copy_ce stress_midrail_keep_ce stress_midrail_sel_we stress_midrail_sel_ce stress_midrail_sel_pump stress_midrail_diode_upper stress_midrail_diode_lower stress_midrail_diode_vddf stress_driver_ce_latch_on_p stress_driver_ce_latch_on_n stress_driver_ce_latch_off_p stress_driver_ce_latch_off_n stress_driver_ce_off_pull stress_driver_ce_on_pull stress_driver_ce_hold stress_driver_ce_held_p stress_driver_ce_held_n stress_driver_ce_held_reset stress_driver_source_latch_on_p stress_driver_source_latch_on_n stress_driver_source_latch_off_p stress_driver_source_latch_off_n stress_driver_source_off_pull stress_driver_source_on_pull stress_driver_source_hold stress_driver_source_held_p stress_driver_source_held_n stress_driver_source_held_reset stress_bridge_high_copy_we stress_bridge_high_keep_we stress_bridge_low_copy_we stress_bridge_low_keep_we stress_bridge_high_copy_ce stress_bridge_high_keep_ce stress_bridge_low_copy_ce stress_bridge_low_keep_ce stress_bridge_below_hi_we_p stress_bridge_below_hi_we_n stress_bridge_below_hi_ce_p stress_bridge_below_hi_ce_n stress_bridge_below_lo_we_p stress_bridge_below_lo_we_n stress_bridge_below_lo_ce_p stress_bridge_below_lo_ce_n stress_bridge_sink_stack stress_bridge_sink_on_p stress_bridge_sink_on_n stress_bridge_sink_off_p stress_bridge_sink_off_n stress_bridge_sink_rest_cmd stress_bridge_sink_rest_side stress_bridge_sink_rest_pump stress_bridge_sink_follow_side stress_bridge_sink_follow_cmd stress_bridge_sink_keep_cmd stress_bridge_sink_keep_side stress_bridge_sink_keep_on stress_bridge_short_switch stress_bridge_short_stack stress_bridge_short_keep_cmd stress_bridge_short_keep_side stress_bridge_short_keep_on stress_bridge_celow_switch stress_bridge_celow_stack stress_bridge_celow_up stress_bridge_celow_down stress_bridge_celow_hold_cmd stress_bridge_celow_hold stress_bridge_celow_held_p stress_bridge_celow_held_n stress_bridge_celow_on_p stress_bridge_celow_on_n stress_bridge_celow_off_p stress_bridge_celow_off_n stress_bridge_celow_clear stress_bridge_celow_rest_cmd stress_bridge_celow_rest_side stress_bridge_celow_rest_pump stress_bridge_celow_follow_side stress_bridge_celow_follow_cmd stress_bridge_celow_keep_cmd stress_bridge_celow_keep_side stress_bridge_celow_keep_on stress_bridge_source_stack stress_bridge_source_well_src stress_bridge_source_well_we stress_bridge_source_rest_cmd stress_bridge_source_rest_side stress_bridge_source_follow_cmd stress_bridge_source_follow_side stress_bridge_source_keep_cmd stress_bridge_source_keep_shield stress_bridge_source_keep_side stress_bridge_cehigh_switch stress_bridge_cehigh_stack stress_bridge_cehigh_well_mid stress_bridge_cehigh_well_ce stress_bridge_edge_nor_p1 stress_bridge_edge_nor_p2 stress_bridge_edge_nor_n1 stress_bridge_edge_nor_n2 stress_bridge_edge_inv_p stress_bridge_edge_inv_n stress_bridge_cehigh_rest_cmd stress_bridge_cehigh_rest_side stress_bridge_cehigh_follow_cmd stress_bridge_cehigh_follow_side stress_bridge_cehigh_keep_cmd stress_bridge_cehigh_keep_side stress_bridge_cehigh_keep_on stress_sink_in_mirror stress_sink_in_cascode stress_sink_out_mirror stress_sink_out_cascode stress_sink_out_shield stress_sink_trim0_mirror stress_sink_trim0_cascode stress_sink_trim0_switch stress_sink_trim1_mirror stress_sink_trim1_cascode stress_sink_trim1_switch stress_sink_trim2_mirror stress_sink_trim2_cascode stress_sink_trim2_switch stress_sink_trim3_mirror stress_sink_trim3_cascode stress_sink_trim3_switch stress_sink_sink_pass stress_sink_sink_pull stress_sink_copy_mirror stress_sink_copy_cascode stress_sink_copy_gap stress_sink_copy_pump stress_sink_keep_pump stress_sink_keep_sink stress_source_in_mirror stress_source_in_cascode stress_source_shield stress_source_stack stress_source_out_mirror stress_source_out_cascode stress_source_output_on stress_source_output_off
+    foreach monitor stress_midrail_copy_we stress_midrail_keep_we stress_midrail_copy_ce stress_midrail_keep_ce stress_midrail_sel_we stress_midrail_sel_ce stress_midrail_sel_pump stress_midrail_diode_upper stress_midrail_diode_lower stress_midrail_diode_vddf stress_driver_ce_latch_on_p stress_driver_ce_latch_on_n stress_driver_ce_latch_off_p stress_driver_ce_latch_off_n stress_driver_ce_off_pull stress_driver_ce_on_pull stress_driver_ce_hold stress_driver_ce_held_p stress_driver_ce_held_n stress_driver_ce_held_reset stress_driver_source_latch_on_p stress_driver_source_latch_on_n stress_driver_source_latch_off_p stress_driver_source_latch_off_n stress_driver_source_off_pull stress_driver_source_on_pull stress_driver_source_hold stress_driver_source_held_p stress_driver_source_held_n stress_driver_source_held_reset stress_bridge_high_copy_we stress_bridge_high_keep_we stress_bridge_low_copy_we stress_bridge_low_keep_we stress_bridge_high_copy_ce stress_bridge_high_keep_ce stress_bridge_low_copy_ce stress_bridge_low_keep_ce stress_bridge_below_hi_we_p stress_bridge_below_hi_we_n stress_bridge_below_hi_ce_p stress_bridge_below_hi_ce_n stress_bridge_below_lo_we_p stress_bridge_below_lo_we_n stress_bridge_below_lo_ce_p stress_bridge_below_lo_ce_n stress_bridge_sink_stack stress_bridge_sink_on_p stress_bridge_sink_on_n stress_bridge_sink_off_p stress_bridge_sink_off_n stress_bridge_sink_rest_cmd stress_bridge_sink_rest_side stress_bridge_sink_rest_pump stress_bridge_sink_follow_side stress_bridge_sink_follow_cmd stress_bridge_sink_keep_cmd stress_bridge_sink_keep_side stress_bridge_sink_keep_on stress_bridge_short_switch stress_bridge_short_stack stress_bridge_short_keep_cmd stress_bridge_short_keep_side stress_bridge_short_keep_on stress_bridge_celow_switch stress_bridge_celow_stack stress_bridge_celow_up stress_bridge_celow_down stress_bridge_celow_hold_cmd stress_bridge_celow_hold stress_bridge_celow_held_p stress_bridge_celow_held_n stress_bridge_celow_on_p stress_bridge_celow_on_n stress_bridge_celow_off_p stress_bridge_celow_off_n stress_bridge_celow_clear stress_bridge_celow_rest_cmd stress_bridge_celow_rest_side stress_bridge_celow_rest_pump stress_bridge_celow_follow_side stress_bridge_celow_follow_cmd stress_bridge_celow_keep_cmd stress_bridge_celow_keep_side stress_bridge_celow_keep_on stress_bridge_source_stack stress_bridge_source_well_src stress_bridge_source_well_we stress_bridge_source_rest_cmd stress_bridge_source_rest_side stress_bridge_source_follow_cmd stress_bridge_source_follow_side stress_bridge_source_keep_cmd stress_bridge_source_keep_shield stress_bridge_source_keep_side stress_bridge_cehigh_switch stress_bridge_cehigh_stack stress_bridge_cehigh_well_mid stress_bridge_cehigh_well_ce stress_bridge_edge_nor_p1 stress_bridge_edge_nor_p2 stress_bridge_edge_nor_n1 stress_bridge_edge_nor_n2 stress_bridge_edge_inv_p stress_bridge_edge_inv_n stress_bridge_cehigh_rest_cmd stress_bridge_cehigh_rest_side stress_bridge_cehigh_follow_cmd stress_bridge_cehigh_follow_side stress_bridge_cehigh_keep_cmd stress_bridge_cehigh_keep_side stress_bridge_cehigh_keep_on stress_sink_in_mirror stress_sink_in_cascode stress_sink_out_mirror stress_sink_out_cascode stress_sink_out_shield stress_sink_trim0_mirror stress_sink_trim0_cascode stress_sink_trim0_switch stress_sink_trim1_mirror stress_sink_trim1_cascode stress_sink_trim1_switch stress_sink_trim2_mirror stress_sink_trim2_cascode stress_sink_trim2_switch stress_sink_trim3_mirror stress_sink_trim3_cascode stress_sink_trim3_switch stress_sink_sink_pass stress_sink_sink_pull stress_sink_copy_mirror stress_sink_copy_cascode stress_sink_copy_gap stress_sink_copy_pump stress_sink_keep_pump stress_sink_keep_sink stress_source_in_mirror stress_source_in_cascode stress_source_shield stress_source_stack stress_source_out_mirror stress_source_out_cascode stress_source_out_shield stress_source_shield_well_top stress_source_shield_well_src stress_source_output_on stress_source_output_off
       let value = vecmax(v($monitor)*mask)
       if value > top
         let top = value
