@@ -43,7 +43,8 @@ Blocks
        half-cycle is bounded in the transfer path: a PMOS limit of about 400 uA (36 times a threshold-referenced
        bias of 10 uA that is on only while enabled, started by a 0.3/10 um PMOS diode) with a cascode in its own
        well feeds VPUMP from the internal rail. PMOS devices gated by the internal rail precharge both flying capacitors to VDD while idle. A
-       diode-connected PMOS from VDD holds VPUMP 0.3 to 0.5 V below VDD while disabled.
+       diode-connected PMOS from VDD holds VPUMP 0.3 to 0.5 V below VDD while disabled. Each bottom plate carries
+       an estimated 0.5 pF to the substrate, which costs the drivers about 65 uW at 3.6 V.
    * - dac
      - IREF into a cascoded NMOS mirror (the pin sits at 0.9 to 1.15 V), a PMOS bias of five 2 uA units, and binary
        PMOS cells of 1, 2, 4 and 8 units, cascoded and steered to the output or to ground, so they stay on.
