@@ -17,7 +17,8 @@ xout_cascode output_top cascode output_tap vpump sg13_hv_pmos w=300u l=1u ng=20
 
 * output shield
 * at an anodic edge that finds WE low, src dips to about VMID - 0.5 V before this output conducts. the shield
-* turns off as src falls, so the cascode keeps its drain near VMID. its well follows the higher of source and drain
+* turns off as src falls, so the cascode drain stays a source-gate voltage above VDD. its well follows the
+* higher of source and drain
 xout_shield src vdd output_top shield_well sg13_hv_pmos w=200u l=0.4u ng=20   $ under 4 mV at 150 uA near the compliance limit
 xshield_well_top shield_well src output_top shield_well sg13_hv_pmos w=1u l=0.4u ng=1   $ well charge only
 xshield_well_src shield_well output_top src shield_well sg13_hv_pmos w=1u l=0.4u ng=1   $ well charge only

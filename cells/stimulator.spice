@@ -77,7 +77,8 @@ cwire_vpump vpump vss 300f
 cwire_we we vss 150f
 cwire_ce ce vss 150f
 
-* flying capacitor bottom plates over substrate, reached by name because the pump has no pins for them
-cwire_bottom_a xpump.bottom_a vss 0.5p
-cwire_bottom_b xpump.bottom_b vss 0.5p
+* flying capacitor bottom plates over substrate (metal5 area and fringe of 316 um squares), reached by
+* name because the pump has no pins for them
+cwire_bottom_a xpump.bottom_a vss 0.75p
+cwire_bottom_b xpump.bottom_b vss 0.75p
 .ends stimulator

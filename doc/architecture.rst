@@ -44,13 +44,15 @@ Blocks
        bias of 10 uA that is on only while enabled, started by a 0.3/10 um PMOS diode) with a cascode in its own
        well feeds VPUMP from the internal rail. PMOS devices gated by the internal rail precharge both flying capacitors to VDD while idle. A
        diode-connected PMOS from VDD holds VPUMP 0.3 to 0.5 V below VDD while disabled. Each bottom plate carries
-       an estimated 0.5 pF to the substrate, which costs the drivers about 65 uW at 3.6 V.
+       an estimated 0.75 pF to the substrate (metal5 area and fringe), which costs the drivers about 100 uW at 3.6 V.
    * - dac
      - IREF into a cascoded NMOS mirror (the pin sits at 0.9 to 1.15 V), a PMOS bias of five 2 uA units, and binary
        PMOS cells of 1, 2, 4 and 8 units, cascoded and steered to the output or to ground, so they stay on.
    * - sink_mirror
      - NMOS cascode mirror with its taps near 0.25 V (an rppd drop between the cascode and mirror gates). Fixed
-       output of 192 of 200 fingers and a trim bank of 1, 2, 4 and 8 fingers, the top bit inverted. A shield NMOS
+       output of 192 of 200 fingers and a trim bank of 1, 2, 4 and 8 fingers, the top bit inverted. Each trim
+       branch has its own cascode on the output cascode bias, so SINK_EN switches it with the fixed output, and its
+       code switch sits above that cascode. A shield NMOS
        with its gate on VDD above the output cascode and the trim switches takes the drain swing, against impact
        ionization and against overstress of an off trim switch when SINK_EN falls. The output
        cascode gates are switched between their bias and ground by SINK_EN. Gain-1 copy branch of 120 um2 of gate,
@@ -59,8 +61,8 @@ Blocks
      - PMOS cascode mirror on VPUMP, gain 5. Its input diode takes the copy current through a diode-connected NMOS
        shield and a stacked NMOS with its gate on VDD. The output cascode gate is switched between its bias and
        VPUMP by the WE source high-side driver. A PMOS shield with its gate on VDD, in a well that follows the
-       higher of its source and drain, keeps the cascode's drain near VMID while the bridge node dips at an anodic
-       edge.
+       higher of its source and drain, keeps the cascode's drain above VDD plus a source-gate voltage while the
+       bridge node dips at an anodic edge.
    * - midrail
      - Electrode copies clamped at VMID feed HR, the highest of VPUMP, WE and CE, through PMOS selectors (the VPUMP
        selector is gated from VMID so it always conducts). A divider of 2 x 200 kohm rppd with a replica PMOS diode

@@ -204,12 +204,12 @@ Newton runaway at fast internal edges
   substrate in the macro netlist, so both plates of a capacitor jumped together by tens of volts in the first
   iterate of a clock edge. The rest devices of the WE sink's stacked gate pulled it from VDDF to VDD in under 1 ns
   when WE fell past the reference with the sink on. The code and trim shifter outputs had no wire load and swung
-  far below ground in the iterates of the register load edge. The top netlist now carries 0.5 pF on each bottom
-  plate (the pump bench's estimate) and 30 to 60 fF on the code and trim nets, and the rest devices are 0.5/2 um,
+  far below ground in the iterates of the register load edge. The top netlist now carries 0.75 pF on each bottom
+  plate (metal5 over substrate by the kit's extraction values) and 30 to 60 fF on the code and trim nets, and the rest devices are 0.5/2 um,
   which return the gate in about 3 ns. The startup run at fast then goes through at its own step. The stress decks
   run at a largest step of 2 ns, which the scan needs anyway to see short peaks, and a stopped run is now repeated
   at 2 ns and 1 ns rather than with other tolerances, which had not helped. The bottom-plate load costs the pump
-  about 65 uW at 3.6 V.
+  about 100 uW at 3.6 V.
 
 Time step too small while the logic supply rises
   Runs stopped when an input of a level shifter rose together with VDDL, or sat high while VDDL rose. The benches

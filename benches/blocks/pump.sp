@@ -31,8 +31,8 @@ xdetector missing logic supply 0 vddl_detector
 xpump clk en vpump supply_pump 0 pump
 
 * estimated wire loads, mostly the bottom plates of the flying caps over substrate
-cbottom_a xpump.bottom_a 0 0.5p
-cbottom_b xpump.bottom_b 0 0.5p
+cbottom_a xpump.bottom_a 0 0.75p
+cbottom_b xpump.bottom_b 0 0.75p
 cwire vpump 0 0.5p
 cwire_clock clk 0 40f
 cwire_enable en 0 30f
