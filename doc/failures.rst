@@ -171,6 +171,13 @@ Sink trim switch at the end of the cathodic phase
   a threshold. The hbridge block bench no longer shows the trim switches among its worst devices, and the cathodic
   current at tt moves by 4 nA.
 
+WE source stack at the end of the anodic phase
+  At slow and 3.6 V, with WE forced low through 1 kohm, the WE source stacked PMOS sees 3.99 V from drain to well
+  for about 10 ns after SOURCE_EN falls. Its gate returns towards VMID within nanoseconds, while the source mirror
+  keeps delivering current until its high-side driver has turned it off, so src charges from 3.63 to 4.05 V with WE
+  at 0.07 V. The well follows src through its selector. The whole stress run stays within 3.78 V at typical and
+  3.81 V at fast. Not mended yet.
+
 Benches
 -------
 

@@ -151,7 +151,8 @@ def test_shim_step_back_is_the_only_error_let_through():
     assert spicerun.failures("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
 
 
-def test_a_run_stopped_by_its_time_step_is_repeated_with_another_setting(tmp_path, monkeypatch):
+def stopping_ngspice(monkeypatch, stops):
+    """A stand-in for ngspice whose first stops runs end with a time step too small; returns the decks it ran."""
     import subprocess
 
     import spicerun
@@ -160,10 +161,17 @@ def test_a_run_stopped_by_its_time_step_is_repeated_with_another_setting(tmp_pat
 
     def fake(argv, cwd, capture_output, text):
         calls.append((cwd / argv[-1]).read_text())
-        log = "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n" if len(calls) == 1 else "done\n"
+        log = "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n" if len(calls) <= stops else "done\n"
         return subprocess.CompletedProcess(argv, 0, log, "")
 
     monkeypatch.setattr(spicerun.subprocess, "run", fake)
+    return calls
+
+
+def test_a_run_stopped_by_its_time_step_is_repeated_with_another_setting(tmp_path, monkeypatch):
+    import spicerun
+
+    calls = stopping_ngspice(monkeypatch, 1)
     log, _ = spicerun.run("* deck\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n", tmp_path, "case")
     assert log == "done\n"
     assert len(calls) == 2
@@ -172,18 +180,9 @@ def test_a_run_stopped_by_its_time_step_is_repeated_with_another_setting(tmp_pat
 
 
 def test_later_settings_cut_the_largest_step(tmp_path, monkeypatch):
-    import subprocess
-
     import spicerun
 
-    calls = []
-
-    def fake(argv, cwd, capture_output, text):
-        calls.append((cwd / argv[-1]).read_text())
-        log = "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n" if len(calls) < 4 else "done\n"
-        return subprocess.CompletedProcess(argv, 0, log, "")
-
-    monkeypatch.setattr(spicerun.subprocess, "run", fake)
+    calls = stopping_ngspice(monkeypatch, 3)
     spicerun.run("* deck\nr1 a 0 1\n.control\ntran 5n 26u 0 10n\n.endc\n.end\n", tmp_path, "case")
     assert len(calls) == 4
     assert "tran 5n 26u 0 10n\n" in calls[0] and "tran 5n 26u 0 10n\n" in calls[1]
@@ -192,18 +191,9 @@ def test_later_settings_cut_the_largest_step(tmp_path, monkeypatch):
 
 
 def test_a_setting_that_leaves_the_deck_as_it_was_is_not_run_again(tmp_path, monkeypatch):
-    import subprocess
-
     import spicerun
 
-    calls = []
-
-    def fake(argv, cwd, capture_output, text):
-        calls.append((cwd / argv[-1]).read_text())
-        log = "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n" if len(calls) < 3 else "done\n"
-        return subprocess.CompletedProcess(argv, 0, log, "")
-
-    monkeypatch.setattr(spicerun.subprocess, "run", fake)
+    calls = stopping_ngspice(monkeypatch, 2)
     spicerun.run("* deck\nr1 a 0 1\n.control\ntran 5n 26u 0 2n\n.endc\n.end\n", tmp_path, "case")
     assert len(calls) == 3
     assert ".options method=trap\n.control" in calls[1] and "tran 5n 26u 0 2n\n" in calls[1]
