@@ -196,3 +196,61 @@ about 0.4 V of margin by the reader's arithmetic), the stress of the PMOS stacks
 detector thresholds were checked and found sound. Stress with an electrode forced during a pulse after the follower
 window of the CE high stack, and the source and sink mismatch spread against the trim range, were not checked in
 this review.
+
+Review of the third changed plan
+--------------------------------
+
+The third round of changes puts a PMOS shield between the source mirror's output cascode and the bridge, hangs the
+sink trim switches below the sink shield, loads the pump's flying-capacitor bottom plates and the code and trim
+nets, and slows the rest of the WE sink stacked gate to about 3 ns. The changed plan was reviewed against the
+specification by a new reader who read only those two documents and checked the cases with assumed device sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - CE forced to ground through 1 kohm in the cathodic phase, after the CE high follower's one-shot has ended,
+       leaves both CE high gates at VMID and VPUMP. With 10 to 20 um devices the stacked PMOS would see 4.1 to
+       5.0 V.
+     - serious
+     - None in the circuit. The built stack holds it. The stress bench gives at most 3.77, 3.76 and 3.80 V in the
+       cathodic state with CE forced, at typical, slow and fast.
+     - Stress bench, CE forced in the cathodic state, every corner.
+   * - The closed shorts with WE or CE forced to 2 x VDD through 1 kohm while idle: a stack of two 1 to 7 um
+       NMOS would see 4.1 to 6.0 V on its stacked device.
+     - moderate
+     - None in the circuit. The built stacks hold it. The stress bench gives at most 3.76, 3.80 and 3.75 V in the
+       idle states with either electrode forced, at typical, slow and fast.
+     - Stress bench, idle states with either electrode forced, every corner.
+   * - The plan did not say how the trim branches are switched off outside the cathodic phase, or whether they
+       have cascodes. Without either, the trim bank would conduct in the anodic phase and its step would grow.
+     - moderate
+     - Already handled in the circuit, and the plan now says so. Each trim branch has its own cascode on the output
+       cascode bias, switched off with it by SINK_EN, with the code switch above it.
+     - Pulse bench, trim_step_pc at every corner.
+   * - At power-down VPUMP keeps about 7.2 V on 165 pF for 25 to 40 us after PUMP_EN falls. If VDD falls faster,
+       gates referred to VDD or VDDF see more than 3.9 V.
+     - moderate
+     - Open. Neither a VPUMP discharge on VDD loss nor a supply rule for the integrator is in place, and no bench
+       removes VDD. The case is on the pending list.
+     - None yet.
+   * - The bottom-plate load of 0.5 pF was low. Metal5 over substrate by the kit's extraction values gives about
+       0.75 pF for a 150 pF capacitor, about 100 uW of driver power at 3.6 V.
+     - note
+     - Fixed. Both the top netlist and the pump block bench carry 0.75 pF on each plate.
+     - Pulse bench, pump_eff_pct and supply_mw.
+   * - The source shield drops voltage near the compliance limit, and the plan's claim that it holds the cascode
+       drain near VMID was loose. It holds it a source-gate voltage above VDD.
+     - note
+     - The shield is 200/0.4 um, and on the hbridge block bench at ff it moved the anodic compliance by 1 mV. The
+       plan's wording is corrected.
+     - Compliance bench, anodic_v at every corner.
+
+The source shield's own stress, the sink shield's node after SINK_EN falls, the slower rest of the WE sink gate (by
+the reader's arithmetic at most 0.23 pC of extra charge), the wire loads on the code and trim nets, the driver
+power and the trim, DAC and sequencer arithmetic were checked and found sound. The whole macro, the pump start-up,
+the level shifters and the VDDL detector were not simulated in this review.

@@ -216,7 +216,9 @@ Newton runaway at fast internal edges
   which return the gate in about 3 ns. The startup run at fast then goes through at its own step. The stress decks
   run at a largest step of 2 ns, which the scan needs anyway to see short peaks, and a stopped run is now repeated
   at 2 ns and 1 ns rather than with other tolerances, which had not helped. The bottom-plate load costs the pump
-  about 100 uW at 3.6 V.
+  about 100 uW at 3.6 V. Runs still stop at three sites, which the retries pass: a pump clock edge, where the
+  cross-coupled switches flip in about 0.1 ns within one step; the link node of the WE sink follower, which floats
+  between two off PMOS in the cathodic phase; and the hold of the CE high switch gate.
 
 Time step too small while the logic supply rises
   Runs stopped when an input of a level shifter rose together with VDDL, or sat high while VDDL rose. The benches
