@@ -217,14 +217,14 @@ specification by a new reader who read only those two documents and checked the 
        leaves both CE high gates at VMID and VPUMP. With 10 to 20 um devices the stacked PMOS would see 4.1 to
        5.0 V.
      - serious
-     - None in the circuit. The built stack holds it. The stress bench gives at most 3.77, 3.76 and 3.80 V in the
-       cathodic state with CE forced, at typical, slow and fast.
+     - None in the circuit. The built stack holds it. The stress bench of the CI run on commit cdf3cfb gives at most
+       3.77, 3.76 and 3.80 V in the cathodic state with CE forced, at typical, slow and fast.
      - Stress bench, CE forced in the cathodic state, every corner.
    * - The closed shorts with WE or CE forced to 2 x VDD through 1 kohm while idle: a stack of two 1 to 7 um
        NMOS would see 4.1 to 6.0 V on its stacked device.
      - moderate
-     - None in the circuit. The built stacks hold it. The stress bench gives at most 3.76, 3.80 and 3.75 V in the
-       idle states with either electrode forced, at typical, slow and fast.
+     - None in the circuit. The built stacks hold it. The stress bench of the same run gives at most 3.76, 3.80 and
+       3.75 V in the idle states with either electrode forced, at typical, slow and fast.
      - Stress bench, idle states with either electrode forced, every corner.
    * - The plan did not say how the trim branches are switched off outside the cathodic phase, or whether they
        have cascodes. Without either, the trim bank would conduct in the anodic phase and its step would grow.

@@ -26,43 +26,40 @@ on the logic supply.
 ## Results
 
 The figures below come from the schematic (every block on transistors, estimated wire loads, no layout yet), from
-the one run of .ci/run on a clean clone of commit 2c80fc6, with the circuits and benches of this commit, on 8
-cores, which took 6,277 s in signoff and ended SIGNOFF FAIL. The startup bench at fast stopped with a time step
-too small under every integration setting, and the pump rise and startup rows were not yet in signoff/pending;
-they were put there after that run.
+the one run of .ci/run on a clean clone of commit cdf3cfb with an empty HOME, on 8 cores. Signoff took 5,217 s and
+ended SIGNOFF OPEN. The later commits change documents and tests only.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Phase charge error, whole macro (pulse) | at most 5% | 0.58% | 0.24% | 1.12% |
-| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.6 uA | 150.3 uA | 151.2 uA |
-| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.165% | 0.037% | 0.262% |
-| Supply power, worse phase (pulse) | at most 3.2 mW | 1.66 mW | 1.46 mW | 1.88 mW |
-| Pump efficiency (pulse) | at least 65% (stretch) | 82.3% | 83.2% | 81.1% |
+| Phase charge error, whole macro (pulse) | at most 5% | 0.60% | 0.26% | 1.15% |
+| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA | 150.3 uA | 151.2 uA |
+| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.188% | 0.051% | 0.322% |
+| Supply power, worse phase (pulse) | at most 3.2 mW | 1.76 mW | 1.54 mW | 2.00 mW |
+| Pump efficiency (pulse) | at least 65% (stretch) | 77.3% | 78.5% | 75.9% |
 | Trim code found (pulse) | | 0 | 0 | 0 |
 | Cathodic compliance (compliance) | at least 4.5 V | 6.11 V | 5.49 V | 6.68 V |
-| Anodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.61 V |
+| Anodic compliance (compliance) | at least 4.5 V | 6.04 V | 5.48 V | 6.61 V |
 | Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.38% worst, 1.86% untrimmed | |
-| Largest device voltage at 3.6 V (stress) | at most 3.9 V | no value, open | 4.00 V, open | no value, open |
-| Pump rise to 90% (startup) | at most 5 us | 1.58 us | 1.81 us | no value, open |
-| Stray charge up to the first phase (startup) | at most 3 pC | 0.16 pC | 0.13 pC | no value, open |
+| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 3.78 V | 3.99 V, open | 3.81 V |
+| Pump rise to 90% (startup) | at most 5 us | 1.58 us | 1.81 us | 1.36 us |
+| Stray charge up to the first phase (startup) | at most 3 pC | 0.16 pC | 0.13 pC | 0.21 pC |
 
-The stress bench at typical and fast stops in its run with WE forced, with a time step too small under all seven
-integration settings, so the overstress row has no value there. At slow the worst is 4.00 V from drain to well of
-the source mirror's output cascode while CE is forced in the anodic state, so the row stays open. An earlier run
-at typical (before the VDDL detector got its own cell and the WE source keeper its shield) gave 4.00 V, the
-drain-source voltage of the same cascode while WE is forced through 1 kohm in the anodic state, and 3.92 V at the
-end of the cathodic phase of the unforced pulse. The block bench of the hbridge with the real mirrors shows 4.11 V on the
-same cascode at ff at the anodic edge after WE was forced in the gap, because src dips about 0.5 V below VMID for
-some 50 ns while the mirror current arrives through the bounded turn-on of the high-side driver.
+The overstress row is open at slow. With WE forced low through 1 kohm, the bridge's WE source stacked PMOS sees
+3.99 V from drain to well for about 10 ns after SOURCE_EN falls, because the source mirror keeps charging src
+until its high-side driver has turned it off. At typical and fast the worst device is the output load of the
+SINK_EN level shifter in the gap (3.78 and 3.81 V). The scan covers all 329 MOS of the macro at a 2 ns step.
 
 At slow the twenty mismatch seeds trimmed to within 0.38%, from up to 1.86% untrimmed, with trim codes from -3 to
 +2. After 200 us of idle with the pump off the startup bench left VPUMP at 2.93 V and VMID at 1.46 V at typical.
+The bottom-plate load of 0.75 pF on each flying capacitor takes about 80 uW at 3.3 V by arithmetic, which
+accounts for the drop of pump efficiency from the 82.3% of the previous CI run at typical.
 
-The pulse bench took 1,680 s of CPU at typical, 1,790 s at fast and 3,300 s at slow, each with its trim (six or
-seven DC balance runs, one pulse on the held rail and one pulse with the pump working). A pump clock edge costs
-the solver 100 to 160 time points, so a pulse transient of 58 us takes 60,000 or more. Many runs still stop
-with a time step too small at an edge and are repeated under another integration setting, which costs a mismatch
-seed 250 to 510 s of CPU.
+The pulse bench took 1,383 s of CPU at typical, 1,412 s at fast and 3,078 s at slow, each with its trim (six or
+seven DC balance runs, one pulse on the held rail and one pulse with the pump working). The stress bench took
+1,313, 1,283 and 3,049 s and the startup bench 1,277, 1,272 and 2,908 s. Runs that stop with a time step too
+small are repeated under the next integration setting. In this run that happened to the DC balance runs of the
+trim at fast and of the mismatch seeds (up to eight times for one seed, whose bench then took 779 s) and to the
+compliance decks at typical and slow. Every bench gave its figures at every corner.
 
 ## Pins
 
