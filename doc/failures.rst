@@ -181,6 +181,11 @@ WE source stack at the end of the anodic phase
 Benches
 -------
 
+CI verdict with its summary
+  A sign-off that ended SIGNOFF OPEN failed CI, because .ci/run compared the whole last line with the bare verdict
+  and the line carries a summary after it. CI now takes a last line that starts with SIGNOFF PASS or SIGNOFF OPEN
+  and fails on any other.
+
 Sequencer held in reset
   The first co-simulation held the sequencer in reset, because d_cosim maps the first node of an input list to the
   most significant bit of the Verilog vector, and the bench listed reset first. The bench now lists start before
