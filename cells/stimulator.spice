@@ -1,5 +1,3 @@
-.include core.spice
-
 .subckt stimulator vdd vss vddl iref clk pump_en sink_en source_en ce_high ce_low we_low
 + code3 code2 code1 code0 trim3 trim2 trim1 trim0 vpump we ce
 

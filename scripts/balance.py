@@ -26,7 +26,7 @@ def deck(setup, code, trim, conditions):
     cathodic_level, anodic_level = CATHODIC[0] - 0.05e-6, CATHODIC[1] + 0.05e-6
     return "\n".join([
         "* source and sink balance",
-        decks.head(setup["header"], setup["netlist"], setup["root"], conditions),
+        decks.head(setup["header"], setup["netlist"], setup["root"], conditions, setup.get("others")),
         decks.supplies(ramp=True),
         decks.static_word(code, trim),
         decks.clock(False),

@@ -22,9 +22,10 @@ def code_bits(code):
     return [(int(code) >> bit) & 1 for bit in range(4)]
 
 
-def head(header, netlist, root, corner_lines=()):
-    lines = [f'.include "{header}"', f'.include "{netlist}"', *corner_lines,
-             f'.include "{root}/cells/stimulator.spice"']
+def head(header, netlist, root, corner_lines=(), others=None):
+    """The include lines of a deck; others is a file of the schematic cells that the signoff run does not list."""
+    lines = [f'.include "{header}"', f'.include "{netlist}"', *([f'.include "{others}"'] if others else []),
+             *corner_lines, f'.include "{root}/cells/stimulator.spice"']
     return "\n".join(lines)
 
 

@@ -146,7 +146,7 @@ def main():
     folder = Path(setup["SIGNOFF_DIR"])
     setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(root)}
     vdd, vddl = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
-    texts = [Path(setup["netlist"]).read_text(), (root / "cells/core.spice").read_text(), (root / "cells/stimulator.spice").read_text()]
+    texts = [Path(setup["netlist"]).read_text(), (root / "cells/stimulator.spice").read_text()]
     devices = netlist.devices(texts, decks.MACRO)
     nodes = stress.node_names(devices)
     results, cpu = {}, 0.0

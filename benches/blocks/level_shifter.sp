@@ -1,12 +1,5 @@
 level shifter block bench
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.include ../../cells/level_shifter.spice
-.include ../../cells/level_shifter_high.spice
-.include ../../cells/vddl_detector.spice
-.param vdd=3.3 vddl=1.2
-.temp 27
-
 * supplies
 * vdd ramps with vddl held at 0, vddl arrives at 20 us and is removed at 45 us
 vsupply supply_source 0 pwl(0 0 10u {vdd})

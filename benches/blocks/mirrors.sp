@@ -1,11 +1,5 @@
 mirrors block bench: dac, sink mirror and source mirror at full scale
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include ../../cells/dac.spice
-.include ../../cells/sink_mirror.spice
-.include ../../cells/source_mirror.spice
-.temp 27
-.param vdd=3.3 vpump={2*vdd} vmid={vpump/2} edge=5n
+.param vpump={2*vdd} vmid={vpump/2} edge=5n
 .options method=gear reltol=1e-4
 
 * supplies and reference

@@ -1,0 +1,47 @@
+vddl sag during a phase
+* the logic supply sags from its level to 0.8 V at 10 us and stays there, with every input held high as a frozen
+* sequencer would leave it; every shifter output must reach its rest state
+
+* supplies
+vsupply supply_source 0 {vdd}
+rsupply supply_source supply 10
+vlogic logic_source 0 pwl(0 {vddl} 10u {vddl} 15u 0.8)
+rlogic logic_source logic 10
+cdecouple_logic logic 0 20p
+
+* enables from a register on the logic supply, held high
+rin logic a 500
+
+* one detector and the two kinds of shifter
+xdetector missing logic supply 0 vddl_detector
+xlow a y_low yb_low missing logic supply 0 level_shifter
+xhigh a y_high yb_high missing logic supply 0 level_shifter_high
+
+* next-stage loads
+cy_low y_low 0 50f
+cyb_low yb_low 0 50f
+cy_high y_high 0 50f
+cyb_high yb_high 0 50f
+xrest_load 0 missing 0 0 sg13_hv_nmos w=22u l=0.45u ng=4 ; rest gates of the other shifters
+cwire_missing missing 0 100f
+
+* distance from the rest state: low cells rest at y = 0, high cells at yb = 0
+brest rest 0 v=max(v(y_low), v(yb_high))
+
+.options method=gear reltol=1e-4
+.control
+save v(logic) v(supply) v(rest) v(missing) v(y_low) v(yb_high)
+tran 5n 40u 0 20n
+let vdd_level = vecmax(v(supply))
+let rest_limit = 0.1*vdd_level
+meas tran active_before max v(rest) from=5u to=10u
+meas tran rest_at when v(rest)=rest_limit fall=1 td=10u
+meas tran rest_after max v(rest) from=30u to=40u
+let rest_after_sag_us = (rest_at - 10u)*1e6
+let active_before_v = active_before
+let rest_held_v = rest_after
+echo "active_before_v = $&active_before_v"
+echo "rest_after_sag_us = $&rest_after_sag_us"
+echo "rest_held_v = $&rest_held_v"
+.endc
+.end

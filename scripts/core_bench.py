@@ -1,0 +1,47 @@
+"""Core bench: the DC trim at 27 C and 3.3 V, then the sink current at full scale at the corner, with the rail held
+and WE at its cathodic level."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import balance
+import measure
+import rawfile
+import spicerun
+import trim
+
+CODE = 15
+TRIM_CONDITIONS = (".temp 27", ".param vdd=3.3", ".param vddl=1.2")
+# the blocks around the core stay schematic in this configuration
+OTHER_CELLS = ("level_shifter", "level_shifter_high", "vddl_detector", "pump", "dac", "high_side_driver")
+
+
+def main():
+    setup = spicerun.environment()
+    folder = Path(setup["SIGNOFF_DIR"])
+    root = Path.cwd()
+    netlist = folder / "others.spice"
+    netlist.write_text("".join(f'.include "{root}/cells/{cell}.spice"\n' for cell in OTHER_CELLS))
+    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(root),
+             "others": str(netlist)}
+    cpu = 0.0
+
+    def excess(code):
+        nonlocal cpu
+        sink, source, seconds = balance.currents(setup, folder / f"trim{code:+d}", CODE, code, TRIM_CONDITIONS)
+        cpu += seconds
+        return sink - source
+
+    code, _ = trim.bisect(excess)
+    sink, source, seconds = balance.currents(setup, folder / "corner", CODE, code, ())
+    cpu += seconds
+    print(f"trim_code = {code}")
+    print(f"i_sink_ua = {sink * 1e6:.4f}")
+    print(f"i_source_ua = {source * 1e6:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    spicerun.guard(main, measure.MeasureError, rawfile.RawError, trim.TrimError)
