@@ -4,7 +4,7 @@ SEQUENCER := build/sequencer_cosim.vvp
 # phases of 4 us and a gap of 2 us, for the stress and startup benches, whose figures do not come from the phase charge
 SEQUENCER_BRIEF := build/sequencer_brief.vvp
 
-.PHONY: all setup test pulse signoff clean
+.PHONY: all setup test pulse signoff trim crossings clean
 
 all: $(SEQUENCER) $(SEQUENCER_BRIEF)
 
@@ -27,6 +27,16 @@ pulse: setup all
 
 signoff: setup all
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
+
+# production trim at every process corner, and the block benches at the crossings; neither runs in CI
+trim: setup all
+	signoff run benches/trim.toml -v > build/trim.log 2>&1 || true
+	$(PYTHON) scripts/results_table.py build/signoff/trim/report.json "make trim" > doc/trim_results.rst
+
+crossings: setup all
+	signoff run benches/blocks/blocks.toml -v > build/crossings.log 2>&1 || true
+	$(PYTHON) scripts/results_table.py build/signoff/blocks/report.json "make crossings" > doc/crossing_results.rst
 
 clean:
 	rm -rf build

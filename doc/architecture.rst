@@ -32,11 +32,15 @@ Blocks
        absent, so the output rests low. Delay 3 to 7 ns into 50 fF.
    * - level_shifter_high
      - The same, resting high. It serves WE_LOW and CE_LOW, so the electrodes stay shorted with every drive off
-       while VDDL is absent. Each of the two copies also holds the VDDL detector, and both drive VDDL_MISSING in
-       parallel. The detector is an NMOS gated by VDDL against a pull-up of a diode-connected PMOS and a PMOS gated
-       by VDDL (0.3/10 um each, so the path sits near threshold while VDDL is present), with hysteresis and two
-       inverters. It releases at a VDDL of 0.59 to 0.81 V, asserts again below 0.41 to 0.66 V, and draws 65 to
-       320 nA in all.
+       while VDDL is absent.
+   * - vddl_detector
+     - One cell drives VDDL_MISSING to the rest devices of all fifteen shifters. Two series NMOS gated by VDDL pull
+       against a 0.3/16 um PMOS load, the same contest that flips a shifter, but with the load relatively stronger.
+       VDDL_MISSING therefore rises at a VDDL of 0.80 to 1.01 V, 90 to 160 mV above the level where the shifters
+       stop flipping (0.64 to 0.85 V), and falls again below 1.05 V, under the 1.08 V minimum of VDDL. A
+       0.3/60 um PMOS gives about 35 mV of hysteresis. It draws 1.2 to 2.8 uA from VDD while VDDL is present. The
+       figures come from transients of the detector and one shifter at the three corners and seven crossings of
+       process, supply and temperature.
    * - pump
      - Clock gate (both bottom plates low while disabled), hard-switched bottom-plate drivers, cross-coupled NMOS
        and PMOS pairs, flying capacitors of 2 x 150 pF and a storage capacitor of 150 pF. The charge of a

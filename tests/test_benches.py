@@ -4,6 +4,8 @@ import pytest
 import compliance_bench
 import pulse_bench
 import stress_bench
+import supply_bench
+import measure
 
 
 def pulse_wave(cathodic=150e-6, anodic=150e-6):
@@ -297,3 +299,34 @@ def test_trim_pulse_holds_the_rail_and_stops_the_clock():
     running = pulse_bench.pulse_deck(setup, "./sequencer.vvp", 0)
     assert "vrail rail_source 0" in forced and "vclock clk_source 0 0\n" in forced
     assert "vrail" not in running and "vclock clk_source 0 pulse(" in running
+
+
+def idle_wave(off=-44e-6, on=-400e-6):
+    time = np.arange(0, 40e-6, 10e-9)
+    supply = np.where(time < 20.1e-6, off, on)
+    return {"time": time, "i(vsupply)": supply, "i(vlogic)": np.full_like(time, -0.5e-6),
+            "v(vpump)": np.where(time < 20.1e-6, 2.9, 6.5)}
+
+
+def test_supply_figures_of_known_idle_currents():
+    result = supply_bench.figures(idle_wave())
+    assert result["idd_idle_pump_off_ua"] == pytest.approx(44, rel=1e-3)
+    assert result["idd_idle_pump_on_ua"] == pytest.approx(400, rel=1e-3)
+    assert result["iddl_idle_pump_on_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert result["vpump_idle_pump_on_v"] == pytest.approx(6.5, rel=1e-3)
+
+
+def test_supply_figures_keep_the_windows_apart():
+    result = supply_bench.figures(idle_wave(off=-400e-6, on=-44e-6))
+    assert result["idd_idle_pump_off_ua"] == pytest.approx(400, rel=1e-3)
+    assert result["idd_idle_pump_on_ua"] == pytest.approx(44, rel=1e-3)
+
+
+def test_supply_figures_need_the_whole_run():
+    wave = idle_wave()
+    short = {name: values[:1000] for name, values in wave.items()}
+    with pytest.raises(measure.MeasureError):
+        supply_bench.figures(short)
+    del wave["i(vlogic)"]
+    with pytest.raises(KeyError):
+        supply_bench.figures(wave)
