@@ -97,6 +97,15 @@ Detector left behind by a VDD ramp
   A 2/2 um gate capacitor from the detector node to VDD left the shifters 0.55 V short of their rest state at a VDD
   of 1 V (ss, -20 C). The 4/4 um capacitor was kept.
 
+Enables frozen while VDDL decays
+  At ss, -20 C and 3.0 V a shifter stopped flipping below a VDDL of 0.85 V, while the detector asserted only below
+  0.65 V (0.76 and 0.58 V at typical). A logic supply that decays slowly through that window during a phase would
+  hold SINK_EN and CE_HIGH on. The cause is that the detector compared VDDL with an NMOS threshold alone. It now
+  repeats the contest of a shifter's pull-down against its PMOS load with the load relatively stronger, so it
+  asserts at 0.80 to 1.01 V, 90 to 160 mV above the shifters' limit at the three corners and seven crossings, and
+  releases below 1.05 V. The block bench vddl_sag holds VDDL at 0.8 V with every input high and shows the enables
+  at rest 2.5 to 5.6 us after the sag starts.
+
 Bridge, midrail and high-side drivers
 -------------------------------------
 
