@@ -1,0 +1,469 @@
+import os
+import sys
+
+import klayout.db as db
+
+out_path = os.environ.get("CORE_GDS", "build/core.gds")
+only_block = os.environ.get("CORE_BLOCK", "")
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m3_pin": (30, 2), "m3_label": (30, 25),
+}
+layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer[name]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(cell, name, x, y, half):
+    rect(cell, name, x - half, y - half, x + half, y + half)
+
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def boxes(cell, name):
+    found = []
+    shapes = cell.begin_shapes_rec(layout.find_layer(*LAYERS[name]))
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if not shape.is_text():
+            found.append(shape.bbox().transformed(shapes.trans()))
+        shapes.next()
+    return found
+
+
+def um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+# terminals: (x, y, net, kind); "up" and "down" leave on metal2 through via1, "m5" and "tm1" are capacitor plates
+class Item:
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.terminals = []
+        self.kind = self.bulk = None
+
+    def bbox(self):
+        return self.cell.bbox()
+
+
+def mos(name, kind, w, l, ng, strips, gates, bulk):
+    """Multi-finger device with one poly bar a run of equal gate nets and a tap strip below."""
+    item = Item(name)
+    device = pcell("pmosHV" if kind == "p" else "nmosHV", w=um(w), l=um(l), ng=ng)
+    if isinstance(strips, str):
+        source, drain = strips.split()
+        strips = [source if k % 2 == 0 else drain for k in range(ng + 1)]
+    if isinstance(gates, str):
+        gates = [gates] * ng
+    assert len(strips) == ng + 1 and len(gates) == ng
+    finger = nm(w / ng)
+    tap_height, tap_gap = 1000, 1200
+    base = tap_height + tap_gap
+    item.cell.insert(db.CellInstArray(device.cell_index(), db.Trans(0, base)))
+
+    active = max(boxes(device, "activ"), key=lambda box: box.area())
+    metal = sorted((box for box in boxes(device, "m1") if box.height() == finger), key=lambda box: box.left)
+    fingers = sorted(boxes(device, "poly"), key=lambda box: box.left)
+    assert len(metal) == ng + 1 and len(fingers) == ng, (name, len(metal), len(fingers))
+    right = active.right
+
+    # source and drain pads
+    for strip, net in zip(metal, strips):
+        x = strip.center().x
+        y = base + finger - 145
+        rect(item.cell, "m1", x - 105, y - 145, x + 105, y + 145)
+        item.terminals.append((x, y, net, "up"))
+
+    # gate bars, one a run of equal nets; long gates take their contact over a finger, short ones past the end
+    top = base + finger + 180
+    runs, start = [], 0
+    for k in range(1, ng + 1):
+        if k == ng or gates[k] != gates[start]:
+            runs.append((start, k - 1, gates[start]))
+            start = k
+    for first, last, net in runs:
+        x0, x1 = fingers[first].left, fingers[last].right
+        if l >= 0.8:
+            picks = range(first, last + 1, 8) if last > first + 8 else [(first + last) // 2]
+            places = [fingers[k].center().x for k in picks]
+        else:
+            assert len(runs) == 1, name
+            places = [right + 400]
+            x1 = right + 550
+        rect(item.cell, "poly", x0, top - 20, x1, top + 360)
+        for x in places:
+            y = top + 180
+            square(item.cell, "cont", x, y, 80)
+            rect(item.cell, "m1", x - 150, y - 160, x + 150, y + 160)
+            item.terminals.append((x, y, net, "up"))
+
+    # tap strip below, tied down to the channel under the row
+    tap = pcell("ntap1" if kind == "p" else "ptap1", w=um(max(right, 2000) / 1000), l="1u")
+    item.cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(0, 0)))
+    width = max(right, 2000)
+    count = max(1, width // 10000)
+    for k in range(count):
+        x = 600 + k * (width - 1200) // max(1, count - 1) if count > 1 else width // 2
+        x -= x % 10
+        item.terminals.append((x, 500, bulk, "down"))
+
+    high = top + 360 + 300
+    item.kind, item.bulk = kind, bulk
+    if kind == "p":
+        item.well = db.Box(-620, -620, width + 700, base + finger + 620)
+        item.cell.shapes(layer["nwell"]).insert(item.well)
+    rect(item.cell, "tgo", -700, -700, width + 700, high)
+    return item
+
+
+def resistor(name, w, pieces, length, ends, pitch=None):
+    """Straight rppd pieces in series, both ends on top."""
+    assert pieces % 2 == 0
+    item = Item(name)
+    piece = pcell("rppd", w=um(w), l=um(length), b=0)
+    pitch = pitch or nm(w) + 1500
+    pads = sorted(boxes(piece, "m1"), key=lambda box: box.bottom)
+    lift = -pads[0].bottom + 300
+    for k in range(pieces):
+        item.cell.insert(db.CellInstArray(piece.cell_index(), db.Trans(k * pitch, lift)))
+    low, high = pads[0].moved(0, lift), pads[1].moved(0, lift)
+    for k in range(0, pieces - 1, 2):
+        rect(item.cell, "m1", low.left + k * pitch, low.bottom, low.right + (k + 1) * pitch, low.top)
+    for k in range(1, pieces - 1, 2):
+        rect(item.cell, "m1", high.left + k * pitch, high.bottom, high.right + (k + 1) * pitch, high.top)
+    y = high.center().y
+    item.terminals.append((high.center().x, y, ends[0], "up"))
+    item.terminals.append((high.center().x + (pieces - 1) * pitch, y, ends[1], "up"))
+    return item
+
+
+def capacitor(name, side, top_net, bottom_net):
+    """cap_cmim with both plates brought down: the bottom plate on metal5, the top plate on topmetal1."""
+    item = Item(name)
+    size = nm(side)
+    plate = pcell("cmim", w=um(side), l=um(side))
+    item.cell.insert(db.CellInstArray(plate.cell_index(), db.Trans(600, 600)))
+    bottom_x, top_x = 600 + size // 4, 600 + 3 * size // 4
+    item.terminals.append((bottom_x - bottom_x % 10, min(box.bottom for box in boxes(plate, "m5")) + 600, bottom_net, "m5"))
+    item.terminals.append((top_x - top_x % 10, min(box.bottom for box in boxes(plate, "tm1")) + 600, top_net, "tm1"))
+    return item
+
+
+# rows and channels
+GAP = 2000
+LANE = 500
+
+
+def stack_rows(rows, block_cells):
+    """Stack the rows with a channel under each; draw the straps and return the lanes each net was given."""
+    placed = []
+    width = 0
+    for items in rows:
+        x, row = 0, []
+        for block, item in items:
+            box = item.bbox()
+            row.append([block, item, x - box.left, 0])
+            x += box.width() + GAP
+            x += -x % 10
+        width = max(width, x)
+        placed.append(row)
+
+    stops = []
+    y = 0
+    below = []
+    for index in range(len(placed) + 1):
+        row = placed[index] if index < len(placed) else []
+        plates = any(term[3] in ("m5", "tm1") for _, item, _, _ in row for term in item.terminals)
+        up = sorted({term[2] for _, item, _, _ in below for term in item.terminals if term[3] == "up"})
+        down = sorted({term[2] for _, item, _, _ in row for term in item.terminals if term[3] != "up"})
+        lanes = {}
+        lane = y + 1000
+        for net in up:
+            lanes["up", net] = lane
+            lane += LANE
+        lane += 600 if up and down else 0
+        for net in down:
+            lanes["down", net] = lane
+            lane += 3 * LANE if plates else LANE
+        base = lane + (2500 if plates else 1000)
+
+        # straps up from the row below
+        for block, item, dx, dy in below:
+            cell = block_cells[block]
+            for tx, ty, net, kind in item.terminals:
+                if kind != "up":
+                    continue
+                x, y0, stop = tx + dx, ty + dy, lanes["up", net]
+                square(cell, "via1", x, y0, 95)
+                rect(cell, "m2", x - 100, y0 - 145, x + 100, stop + 145)
+                square(cell, "via2", x, stop, 95)
+                stops.append((net, stop, x))
+
+        # the row, and straps down from it
+        for entry in row:
+            block, item, dx, _ = entry
+            entry[3] = dy = base - item.bbox().bottom
+            cell = block_cells[block]
+            cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(dx, dy)))
+            for tx, ty, net, kind in item.terminals:
+                if kind == "up":
+                    continue
+                x, y0, stop = tx + dx, ty + dy, lanes["down", net]
+                if kind == "down":
+                    square(cell, "via1", x, y0, 95)
+                    rect(cell, "m2", x - 100, stop - 145, x + 100, y0 + 145)
+                    square(cell, "via2", x, stop, 95)
+                else:
+                    if kind == "m5":
+                        rect(cell, "m5", x - 500, stop - 400, x + 500, y0 + 100)
+                    else:
+                        rect(cell, "tm1", x - 820, stop - 650, x + 820, y0 + 100)
+                        square(cell, "topvia1", x, stop, 210)
+                        square(cell, "m5", x, stop, 310)
+                    square(cell, "via4", x, stop, 95)
+                    square(cell, "m4", x, stop, 190)
+                    square(cell, "via3", x, stop, 95)
+                stops.append((net, stop, x))
+        # neighbours on one well net share their n-well
+        for (block, left, left_x, left_y), (_, right, right_x, right_y) in zip(row, row[1:]):
+            if left.kind == right.kind == "p" and left.bulk == right.bulk:
+                a, b = left.well.moved(left_x, left_y), right.well.moved(right_x, right_y)
+                for name in ("nwell", "tgo"):
+                    rect(block_cells[block], name, a.right - 100, max(a.bottom, b.bottom), b.left + 100, min(a.top, b.top))
+        y = base + max((item.bbox().height() for _, item, _, _ in row), default=0)
+        below = row
+    return stops, width, y
+
+
+def wire(core, stops, width, height, ports):
+    """Metal3 tracks along each lane, metal4 spines joining a net's lanes, and the port labels."""
+    lanes = {}
+    for net, stop, x in stops:
+        lanes.setdefault(net, {}).setdefault(stop, []).append(x)
+    spine_x = width + 2000
+    spines = {}
+    for net in sorted(lanes):
+        if len(lanes[net]) > 1 or net in ports:
+            spines[net] = spine_x
+            spine_x += 800
+    for net, by_lane in lanes.items():
+        for stop, xs in by_lane.items():
+            right = spines.get(net, max(xs)) + 200
+            rect(core, "m3", min(min(xs) - 200, right - 800), stop - 100, right, stop + 100)
+        if net in spines:
+            x = spines[net]
+            rect(core, "m4", x - 100, min(by_lane) - 145, x + 100, max(by_lane) + 145)
+            for stop in by_lane:
+                square(core, "via3", x, stop, 95)
+
+    # ports: a short metal3 pin at the top of every spine, so unused ports get one as well
+    top = height + 2000
+    for k, net in enumerate(ports):
+        if net not in spines:
+            spines[net] = spine_x
+            spine_x += 800
+        x = spines[net]
+        if net in lanes:
+            rect(core, "m4", x - 100, max(lanes[net]) - 145, x + 100, top + 145)
+        square(core, "via3", x, top, 95)
+        square(core, "m4", x, top, 190)
+        rect(core, "m3", x - 250, top - 150, x + 250, top + 150)
+        rect(core, "m3_pin", x - 250, top - 150, x + 250, top + 150)
+        core.shapes(layer["m3_pin"]).insert(db.Text(net, db.Trans(x, top)))
+        core.shapes(layer["m3_label"]).insert(db.Text(net, db.Trans(x, top)))
+    return spine_x
+
+
+def spread(counts):
+    """Order of drains for a common-centroid row: each half spread evenly, the second half the mirror of the first."""
+    half = {net: count // 2 for net, count in counts.items()}
+    centre = [net for net, count in counts.items() if count % 2]
+    total = sum(half.values())
+    order, used = [], dict.fromkeys(half, 0)
+    for k in range(total):
+        net = max(half, key=lambda name: ((k + 1) * half[name] / total - used[name], half[name]))
+        used[net] += 1
+        order.append(net)
+    return order + centre + order[::-1]
+
+
+def mirror_row(name, kind, l, finger, drains, gate, rail):
+    """Interdigitated mirror: a dummy finger at each end, sources shared, two fingers a drain strip."""
+    order = spread(drains)
+    strips = [rail, rail]
+    for net in order:
+        strips += [net, rail]
+    strips.append(rail)
+    ng = len(strips) - 1
+    gates = [rail] + [gate] * (ng - 2) + [rail]
+    return mos(name, kind, finger * ng, l, ng, strips, gates, rail)
+
+
+class Block:
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+
+    def net(self, local):
+        return self.ports.get(local, f"{self.name}.{local}")
+
+    def mos(self, name, kind, strips, gate, bulk, w, l, ng=1):
+        source, drain = strips.split()
+        return self.name, mos(f"{self.name}.{name}", kind, w, l, ng, f"{self.net(source)} {self.net(drain)}",
+                              self.net(gate), self.net(bulk))
+
+    def resistor(self, name, w, pieces, length, ends):
+        return self.name, resistor(f"{self.name}.{name}", w, pieces, length, [self.net(end) for end in ends])
+
+    def capacitor(self, name, side, top, bottom):
+        return self.name, capacitor(f"{self.name}.{name}", side, self.net(top), self.net(bottom))
+
+
+PORTS = ("we ce iin vpump vmid ce_gate source_gate source_gateb sink_on sink_onb source_on source_onb ce_high_on "
+         "ce_high_onb ce_low_on ce_low_onb we_low_on we_low_onb pump_on t0 t1 t2 t3 t0b t1b t2b t3b vdd vss").split()
+
+sink = Block("sink_mirror", {
+    "iin": "iin", "sink": "sink", "copy": "copy", "t0": "t0", "t1": "t1", "t2": "t2", "t3": "t3", "t0b": "t0b",
+    "t1b": "t1b", "t2b": "t2b", "t3b": "t3b", "sink_en": "sink_on", "sink_enb": "sink_onb", "pump_en": "pump_on",
+    "vdd": "vdd", "vss": "vss"})
+source = Block("source_mirror", {
+    "copy": "copy", "src": "src", "hs": "source_gate", "hsb": "source_gateb", "vpump": "vpump", "vmid": "vmid",
+    "vdd": "vdd", "vss": "vss"})
+midrail = Block("midrail", {
+    "vpump": "vpump", "we": "we", "ce": "ce", "hr": "highest", "vmid": "vmid", "vmidf": "vmid_follow",
+    "vddf": "vdd_follow", "vdd": "vdd", "vss": "vss"})
+bridge = Block("hbridge", {
+    "we": "we", "ce": "ce", "sink": "sink", "src": "src", "ce_hs": "ce_gate", "sink_en": "sink_on",
+    "sink_enb": "sink_onb", "source_en": "source_on", "source_enb": "source_onb", "ce_high": "ce_high_on",
+    "ce_highb": "ce_high_onb", "ce_low": "ce_low_on", "ce_lowb": "ce_low_onb", "we_low": "we_low_on",
+    "we_lowb": "we_low_onb", "vpump": "vpump", "hr": "highest", "vmid": "vmid", "vmidf": "vmid_follow",
+    "vddf": "vdd_follow", "vdd": "vdd", "vss": "vss"})
+
+# sink mirror
+# input, output, copy and trim fingers share one row in the same orientation, in a mirrored order about the
+# centre so that a gradient along the row cancels between them; the one-finger trim LSB can't share a drain
+# strip and sits just past the right-hand dummy
+sink_row = [
+    ("sink_mirror", mirror_row("sink_mirror.mirror_row", "n", 2, 1.5, {
+        sink.net("input_tap"): 20, sink.net("output_tap"): 96, sink.net("copy_tap"): 20, sink.net("trim1_tap"): 1,
+        sink.net("trim2_tap"): 2, sink.net("trim3_tap"): 4}, sink.net("mirror"), "vss")),
+    sink.mos("xtrim0_mirror", "n", "vss trim0_tap", "mirror", "vss", 1.5, 2),
+]
+sink_stack = [
+    sink.resistor("xbias", 1, 2, 20, ["iin", "mirror"]),
+    sink.mos("xin_cascode", "n", "input_tap mirror", "iin", "vss", 40, 1, 8),
+    sink.mos("xcopy_cascode", "n", "copy_tap copy_top", "iin", "vss", 40, 1, 8),
+    sink.mos("xcopy_gap", "n", "copy_top copy_switch", "sink_enb", "vss", 10, 0.45, 2),
+    sink.mos("xcopy_pump", "n", "copy_switch copy", "pump_en", "vss", 10, 0.45, 2),
+    sink.mos("xkeep_pump", "p", "vdd copy", "pump_en", "vdd", 1, 1),
+    sink.mos("xkeep_sink", "p", "vdd copy", "sink_enb", "vdd", 1, 1),
+    sink.mos("xsink_pass", "n", "iin cascode", "sink_en", "vss", 2, 0.45),
+    sink.mos("xsink_pull", "n", "vss cascode", "sink_enb", "vss", 2, 0.45),
+    sink.mos("xout_cascode", "n", "output_tap output_top", "cascode", "vss", 192, 1, 32),
+    sink.mos("xout_shield", "n", "output_top sink", "vdd", "vss", 20, 0.45, 4),
+    sink.mos("xtrim0_cascode", "n", "trim0_tap trim0_top", "cascode", "vss", 1, 1),
+    sink.mos("xtrim0_switch", "n", "trim0_top output_top", "t0", "vss", 1, 0.45),
+    sink.mos("xtrim1_cascode", "n", "trim1_tap trim1_top", "cascode", "vss", 2, 1),
+    sink.mos("xtrim1_switch", "n", "trim1_top output_top", "t1", "vss", 1, 0.45),
+    sink.mos("xtrim2_cascode", "n", "trim2_tap trim2_top", "cascode", "vss", 4, 1),
+    sink.mos("xtrim2_switch", "n", "trim2_top output_top", "t2", "vss", 2, 0.45),
+    sink.mos("xtrim3_cascode", "n", "trim3_tap trim3_top", "cascode", "vss", 8, 1, 2),
+    sink.mos("xtrim3_switch", "n", "trim3_top output_top", "t3b", "vss", 4, 0.45),
+]
+
+# source mirror
+# input and output fingers interleaved in one row about its centre, as in the sink mirror
+source_row = [
+    ("source_mirror", mirror_row("source_mirror.mirror_row", "p", 2, 2, {
+        source.net("input_tap"): 20, source.net("output_tap"): 100}, source.net("mirror"), "vpump")),
+]
+source_stack = [
+    source.resistor("xbias", 1, 2, 20, ["mirror", "bias"]),
+    source.mos("xin_cascode", "p", "input_tap mirror", "bias", "vpump", 60, 1, 4),
+    source.mos("xoutput_on", "p", "bias cascode", "hs", "vpump", 2, 0.4),
+    source.mos("xoutput_off", "p", "vpump cascode", "hsb", "vpump", 2, 0.4),
+    source.mos("xout_cascode", "p", "output_tap output_top", "cascode", "vpump", 300, 1, 20),
+    # the output shield and its well selectors share one n-well
+    source.mos("xout_shield", "p", "output_top src", "vdd", "shield_well", 200, 0.4, 20),
+    source.mos("xshield_well_top", "p", "output_top shield_well", "src", "shield_well", 1, 0.4),
+    source.mos("xshield_well_src", "p", "src shield_well", "output_top", "shield_well", 1, 0.4),
+    source.mos("xshield", "n", "shield bias", "bias", "vss", 20, 1, 4),
+    source.mos("xstack", "n", "copy shield", "vdd", "vss", 20, 1, 4),
+]
+
+# midrail
+# the divider halves are cut in two sections each and placed A B B A, so both resistors see the same gradient
+midrail_row = [
+    midrail.resistor("xres_top_a", 0.5, 4, 48.125, ["hr", "top_half"]),
+    midrail.resistor("xres_bottom_a", 0.5, 4, 48.125, ["vmidf", "bottom_half"]),
+    midrail.resistor("xres_bottom_b", 0.5, 4, 48.125, ["bottom_half", "vss"]),
+    midrail.resistor("xres_top_b", 0.5, 4, 48.125, ["top_half", "upper"]),
+    midrail.resistor("xres_follow", 0.5, 16, 50, ["hr", "vddf"]),
+    midrail.mos("xcopy_we", "p", "copy_we we", "vmid", "copy_we", 2, 0.4),
+    midrail.mos("xkeep_we", "p", "copy_we vmid", "we", "copy_we", 1, 0.4),
+    midrail.mos("xsel_we", "p", "copy_we hr", "vpump", "hr", 8, 0.4),
+    midrail.mos("xsel_pump", "p", "vpump hr", "vmid", "hr", 4, 0.4),
+    midrail.mos("xsel_ce", "p", "copy_ce hr", "vpump", "hr", 8, 0.4),
+    midrail.mos("xkeep_ce", "p", "copy_ce vmid", "ce", "copy_ce", 1, 0.4),
+    midrail.mos("xcopy_ce", "p", "copy_ce ce", "vmid", "copy_ce", 2, 0.4),
+    midrail.mos("xdiode_upper", "p", "upper vmid", "vmid", "upper", 10.8, 0.4),
+    midrail.mos("xdiode_lower", "p", "vmid vmidf", "vmidf", "vmid", 10.8, 0.4),
+    midrail.mos("xdiode_vddf", "n", "vdd vddf", "vddf", "vss", 0.8, 0.45),
+]
+# each 30 pF capacitor is four 70.5 um squares in parallel (the kit allows 5625 um2 a device), placed A B B A
+# twice so the two halves of the divider match
+midrail_caps = []
+for k, which in enumerate("ABBAABBA"):
+    if which == "A":
+        midrail_caps.append(midrail.capacitor(f"xcap_top_{k}", 70.5, "hr", "vmid"))
+    else:
+        midrail_caps.append(midrail.capacitor(f"xcap_bottom_{k}", 70.5, "vmid", "vss"))
+midrail_caps += [
+    midrail.capacitor("xcap_follow", 35, "vmidf", "vmid"),
+    midrail.capacitor("xcap_vddf", 35, "vddf", "vdd"),
+]
+
+rows = {
+    "sink_mirror": [sink_row, sink_stack],
+    "source_mirror": [source_row, source_stack],
+    "midrail": [midrail_row, midrail_caps],
+}
+
+# assemble
+core = layout.create_cell("core")
+block_cells = {}
+for name in ("sink_mirror", "source_mirror", "midrail", "hbridge"):
+    block_cells[name] = layout.create_cell(name)
+    core.insert(db.CellInstArray(block_cells[name].cell_index(), db.Trans()))
+chosen = [row for name, block_rows in rows.items() if not only_block or name == only_block for row in block_rows]
+stops, width, height = stack_rows(chosen, block_cells)
+wire(core, stops, width, height, PORTS)
+for cell in list(block_cells.values()):
+    if cell.is_empty():
+        cell.delete()
+
+os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
+layout.write(out_path)
+box = core.dbbox()
+print(f"core {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height() / 1e6:.4f} mm2")
