@@ -444,10 +444,135 @@ midrail_caps += [
     midrail.capacitor("xcap_vddf", 35, "vddf", "vdd"),
 ]
 
+
+# h-bridge, one device a line: name, kind, then d g s b w l ng for mos, top bottom side for cmim,
+# ends w l for rppd; rows run from the bottom, and a device takes its place in its row in table order
+BRIDGE = """
+row 1: vdd domain
+low_copy_we          n we               vdd            low_we           vss           2  0.45   1
+low_keep_we          n vdd              we             low_we           vss           1  0.45   1
+low_copy_ce          n ce               vdd            low_ce           vss           2  0.45   1
+low_keep_ce          n vdd              ce             low_ce           vss           1  0.45   1
+below_lo_we_p        p below_lo_we      low_we         vdd              vdd           4   0.4   1
+below_lo_ce_p        p below_lo_ce      low_ce         vdd              vdd           4   0.4   1
+below_lo_we_n        n below_lo_we      low_we         vss              vss         0.5     1   1
+below_lo_ce_n        n below_lo_ce      low_ce         vss              vss         0.5     1   1
+sink_stack           n we               gate_sink      sink             vss          20  0.45   2
+sink_keep_side       n sink_keep        we             sink             vss           2  0.45   1
+sink_keep_on         n sink_keep        sink_en        sink             vss         0.5  0.45   1
+sink_keep_cmd        p sink_keep        sink_en        vdd              vdd           2   0.4   1
+short_keep_cmd       p short_keep       we_low         vdd              vdd           2   0.4   1
+short_keep_side      n short_keep       we             short_mid        vss           2  0.45   1
+short_keep_on        n short_keep       we_low         short_mid        vss         0.5  0.45   1
+short_stack          n we               vdd            short_mid        vss          40  0.45   4
+short_switch         n short_mid        we_low         vss              vss          40  0.45   4
+celow_switch         n celow_mid        celow_gate     vss              vss          40  0.45   4
+celow_stack          n ce               gate_celow     celow_mid        vss          40  0.45   4
+celow_keep_side      n celow_keep       ce             celow_mid        vss           2  0.45   1
+celow_keep_on        n celow_keep       celow_gate     celow_mid        vss         0.5  0.45   1
+celow_keep_cmd       p celow_keep       celow_gate     vdd              vdd           2  0.45   1
+celow_up             p celow_gate       ce_lowb        vdd              vdd           1    10   1
+celow_hold_cmd       p celow_hold       ce_lowb        vdd              vdd           4   0.4   1
+celow_hold           p celow_gate       celow_held     celow_hold       vdd           4   0.4   1
+celow_held_p         p celow_held       celow_gate     vdd              vdd           1   0.4   1
+celow_held_n         n celow_held       celow_gate     vss              vss         0.5     1   1
+celow_down           n celow_gate       ce_lowb        vss              vss           4  0.45   1
+edge_nor_n1          n edge_on          ce_highb       vss              vss           1  0.45   1
+edge_nor_n2          n edge_on          edge_delayed   vss              vss           1  0.45   1
+edge_inv_n           n edge_off         edge_on        vss              vss           1  0.45   1
+edge_nor_p1          p edge_nor_link    ce_highb       vdd              vdd           2   0.4   1
+edge_nor_p2          p edge_on          edge_delayed   edge_nor_link    vdd           2   0.4   1
+edge_inv_p           p edge_off         edge_on        vdd              vdd           2   0.4   1
+source_keep_shield   n source_keep      vddf           source_keep_link vss           2  0.45   1
+
+row 2: high domain
+high_copy_we         p we               vmid           high_we          high_we       2   0.4   1
+high_keep_we         p vmid             we             high_we          high_we       1   0.4   1
+high_copy_ce         p ce               vmid           high_ce          high_ce       2   0.4   1
+high_keep_ce         p vmid             ce             high_ce          high_ce       1   0.4   1
+below_hi_we_p        p below_hi_we      high_we        hr               hr          0.5     6   1
+below_hi_ce_p        p below_hi_ce      high_ce        hr               hr          0.5     6   1
+sink_on_p            p sink_on          sink_off       hr               hr          0.5    10   1
+sink_off_p           p sink_off         sink_on        hr               hr          0.5     6   1
+celow_on_p           p celow_on         celow_off      hr               hr          0.5     4   1
+celow_off_p          p celow_off        celow_on       hr               hr          0.5     4   1
+below_hi_we_n        n below_hi_we      high_we        vmid             vss           2  0.45   1
+below_hi_ce_n        n below_hi_ce      high_ce        vmid             vss           2  0.45   1
+sink_on_n            n sink_on          sink_off       vmid             vss         0.5     6   1
+sink_off_n           n sink_off         sink_on        vmid             vss         0.5    10   1
+celow_on_n           n celow_on         celow_off      vmid             vss         0.5     4   1
+celow_off_n          n celow_off        celow_on       vmid             vss           1  0.45   1
+celow_clear          n celow_on         below_hi_ce    vmid             vss           4  0.45   1
+cehigh_keep_cmd      n cehigh_keep      ce_hs          vmid             vss           1     2   1
+sink_rest_cmd        n vdd              sink_off       gate_sink        vss         0.5     2   1
+sink_rest_side       n vdd              below_hi_we    gate_sink        vss         0.5     2   1
+celow_rest_cmd       n vdd              celow_off      gate_celow       vss           2  0.45   1
+celow_rest_side      n vdd              below_hi_ce    gate_celow       vss           2  0.45   1
+sink_rest_pump       p gate_sink        high_we        vdd              gate_sink     2   0.4   1
+celow_rest_pump      p gate_celow       high_ce        vdd              gate_celow    2   0.4   1
+sink_follow_side     p sink_link        below_hi_we    vddf             vddf          4   0.4   1
+sink_follow_cmd      p gate_sink        sink_off       sink_link        vddf          4   0.4   1
+celow_follow_side    p celow_link       below_hi_ce    vddf             vddf          2   0.8   1
+celow_follow_cmd     p gate_celow       celow_off      celow_link       vddf          2   0.8   1
+source_rest_cmd      p gate_source      source_en      vmid             vmid        0.5     2   1
+source_rest_side     p gate_source      below_lo_we    vmid             vmid          2   0.4   1
+source_follow_cmd    p source_link      source_enb     vmidf            vmid          4   0.4   1
+source_follow_side   p gate_source      low_we         source_link      vmid          4   0.4   1
+cehigh_rest_cmd      p gate_cehigh      edge_on        vmid             vmid          2   0.4   1
+cehigh_rest_side     p gate_cehigh      below_lo_ce    vmid             vmid          2   0.4   1
+cehigh_follow_cmd    p cehigh_link      edge_off       vmidf            vmid        0.5     3   1
+cehigh_follow_side   p gate_cehigh      low_ce         cehigh_link      vmid        0.5     3   1
+
+row 3: stacked pmos, each in its own n-well with its well selectors
+source_stack         p we               gate_source    src              well_source  50   0.4   4
+source_well_src      p well_source      we             src              well_source   1   0.4   1
+source_well_we       p well_source      src            we               well_source   1   0.4   1
+source_keep_side     p src              we             source_keep      src           2   0.4   1
+source_keep_cmd      p source_keep_link source_en      vmid             source_keep_link  2  0.4  1
+cehigh_switch        p cehigh_mid       ce_hs          vpump            vpump       100   0.4  10
+cehigh_stack         p ce               gate_cehigh    cehigh_mid       well_cehigh  90   0.4   9
+cehigh_well_mid      p well_cehigh      ce             cehigh_mid       well_cehigh   1   0.4   1
+cehigh_well_ce       p well_cehigh      cehigh_mid     ce               well_cehigh   1   0.4   1
+cehigh_keep_side     p cehigh_mid       ce             cehigh_keep      cehigh_mid    2   0.4   1
+cehigh_keep_on       p cehigh_mid       ce_hs          cehigh_keep      cehigh_mid  0.5   0.4   1
+
+row 4: capacitors and the edge delay
+sink_kick_on         c sink_en          sink_on        14
+sink_kick_off        c sink_enb         sink_off       14
+celow_kick           c ce_low           celow_on       10
+miller_low           c ce               celow_gate     12
+miller_high          c ce               ce_hs          12
+edge_cap             c edge_delayed     vss            26
+edge_res             r ce_high          edge_delayed   0.5 1000
+"""
+
+
+def bridge_rows():
+    rows = []
+    for line in BRIDGE.strip().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "row":
+            rows.append([])
+            continue
+        name, kind, first, second = fields[:4]
+        if kind == "c":
+            rows[-1].append(bridge.capacitor(name, float(fields[4]), first, second))
+        elif kind == "r":
+            # 1000 um as twenty straight 50 um pieces in series, which LVS merges back into one
+            rows[-1].append(bridge.resistor(name, float(fields[4]), 20, float(fields[5]) / 20, [first, second]))
+        else:
+            source, bulk, w, l, ng = fields[4], fields[5], float(fields[6]), float(fields[7]), int(fields[8])
+            rows[-1].append(bridge.mos(name, kind, f"{source} {first}", second, bulk, w, l, ng))
+    return rows
+
+
 rows = {
     "sink_mirror": [sink_row, sink_stack],
     "source_mirror": [source_row, source_stack],
     "midrail": [midrail_row, midrail_caps],
+    "hbridge": bridge_rows(),
 }
 
 # assemble
