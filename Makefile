@@ -3,10 +3,11 @@ CONFIG := signoff/stimulator.toml
 SEQUENCER := build/sequencer_cosim.vvp
 # phases of 4 us and a gap of 2 us, for the stress and startup benches, whose figures do not come from the phase charge
 SEQUENCER_BRIEF := build/sequencer_brief.vvp
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup test pulse signoff trim crossings clean
+.PHONY: all setup test pulse signoff trim crossings layout picture clean
 
-all: $(SEQUENCER) $(SEQUENCER_BRIEF)
+all: $(SEQUENCER) $(SEQUENCER_BRIEF) build/core.gds
 
 $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build
@@ -15,6 +16,16 @@ $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 $(SEQUENCER_BRIEF): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Psequencer_cosim.PHASE_CYCLES=40 -Psequencer_cosim.GAP_CYCLES=20 -o $@ $^
+
+build/core.gds: layout/core.py
+	mkdir -p build
+	$(KLAYOUT) -r layout/core.py
+
+layout: build/core.gds
+
+# the picture in doc/ is committed, so it is only redrawn on request
+picture: build/core.gds
+	$(KLAYOUT) -r layout/picture.py
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
