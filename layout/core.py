@@ -31,6 +31,23 @@ def square(cell, name, x, y, half):
     rect(cell, name, x - half, y - half, x + half, y + half)
 
 
+# nets of the electrode and switch currents, up to 8 mA, get wide straps, lanes and spines with doubled vias
+HEAVY = {"we", "ce", "vss", "vpump", "hbridge.short_mid", "hbridge.celow_mid", "hbridge.cehigh_mid"}
+
+
+def strap_half(net):
+    return 250 if net in HEAVY else 100
+
+
+def lane_half(net):
+    return 600 if net in HEAVY else 100
+
+
+def crossing(cell, name, x, y, net):
+    for dy in ((-210, 210) if net in HEAVY else (0,)):
+        square(cell, name, x, y + dy, 95)
+
+
 pcells = {}
 
 
@@ -94,6 +111,11 @@ def mos(name, kind, w, l, ng, strips, gates, bulk):
         y = base + finger - 145
         rect(item.cell, "m1", x - 105, y - 145, x + 105, y + 145)
         item.terminals.append((x, y, net, "up"))
+        if net in HEAVY:
+            rect(item.cell, "m1", x - 105, base, x + 105, base + finger)
+            rect(item.cell, "m2", x - 250, base, x + 250, base + finger)
+            for via_y in range(base + 145, y - 409, 410):
+                square(item.cell, "via1", x, via_y, 95)
 
     # gate bars, one a run of equal nets; long gates take their contact over a finger, short ones past the end
     top = base + finger + 180
@@ -109,14 +131,14 @@ def mos(name, kind, w, l, ng, strips, gates, bulk):
             places = [fingers[k].center().x for k in picks]
         else:
             assert len(runs) == 1, name
-            places = [right + 400]
-            x1 = right + 550
+            places = [right + 500]
+            x1 = right + 650
         rect(item.cell, "poly", x0, top - 20, x1, top + 360)
         for x in places:
             y = top + 180
             square(item.cell, "cont", x, y, 80)
             rect(item.cell, "m1", x - 150, y - 160, x + 150, y + 160)
-            item.terminals.append((x, y, net, "up"))
+            item.terminals.append((x, y, net, "gate"))
 
     # tap strip below, tied down to the channel under the row
     tap = pcell("ntap1" if kind == "p" else "ptap1", w=um(max(right, 2000) / 1000), l="1u")
@@ -131,9 +153,9 @@ def mos(name, kind, w, l, ng, strips, gates, bulk):
     high = top + 360 + 300
     item.kind, item.bulk = kind, bulk
     if kind == "p":
-        item.well = db.Box(-620, -620, width + 700, base + finger + 620)
+        item.well = db.Box(-620, -620, width + 900, base + finger + 620)
         item.cell.shapes(layer["nwell"]).insert(item.well)
-    rect(item.cell, "tgo", -700, -700, width + 700, high)
+    rect(item.cell, "tgo", -700, -700, width + 900, high)
     return item
 
 
@@ -172,7 +194,6 @@ def capacitor(name, side, top_net, bottom_net):
 
 # rows and channels
 GAP = 2000
-LANE = 500
 
 
 def stack_rows(rows, block_cells):
@@ -195,29 +216,31 @@ def stack_rows(rows, block_cells):
     for index in range(len(placed) + 1):
         row = placed[index] if index < len(placed) else []
         plates = any(term[3] in ("m5", "tm1") for _, item, _, _ in row for term in item.terminals)
-        up = sorted({term[2] for _, item, _, _ in below for term in item.terminals if term[3] == "up"})
-        down = sorted({term[2] for _, item, _, _ in row for term in item.terminals if term[3] != "up"})
+        up = sorted({term[2] for _, item, _, _ in below for term in item.terminals if term[3] in ("up", "gate")})
+        down = sorted({term[2] for _, item, _, _ in row for term in item.terminals if term[3] not in ("up", "gate")})
         lanes = {}
         lane = y + 1000
         for net in up:
-            lanes["up", net] = lane
-            lane += LANE
+            lanes["up", net] = lane + lane_half(net)
+            lane += 2 * lane_half(net) + 300
         lane += 600 if up and down else 0
         for net in down:
-            lanes["down", net] = lane
-            lane += 3 * LANE if plates else LANE
+            step = max(2 * lane_half(net) + 300, 1500 if plates else 0)
+            lanes["down", net] = lane + step // 2
+            lane += step
         base = lane + (2500 if plates else 1000)
 
         # straps up from the row below
         for block, item, dx, dy in below:
             cell = block_cells[block]
             for tx, ty, net, kind in item.terminals:
-                if kind != "up":
+                if kind not in ("up", "gate"):
                     continue
                 x, y0, stop = tx + dx, ty + dy, lanes["up", net]
+                half = 100 if kind == "gate" else strap_half(net)
                 square(cell, "via1", x, y0, 95)
-                rect(cell, "m2", x - 100, y0 - 145, x + 100, stop + 145)
-                square(cell, "via2", x, stop, 95)
+                rect(cell, "m2", x - half, y0 - 145, x + half, stop + (355 if net in HEAVY else 145))
+                crossing(cell, "via2", x, stop, net)
                 stops.append((net, stop, x))
 
         # the row, and straps down from it
@@ -227,13 +250,14 @@ def stack_rows(rows, block_cells):
             cell = block_cells[block]
             cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(dx, dy)))
             for tx, ty, net, kind in item.terminals:
-                if kind == "up":
+                if kind in ("up", "gate"):
                     continue
                 x, y0, stop = tx + dx, ty + dy, lanes["down", net]
                 if kind == "down":
+                    half = strap_half(net)
                     square(cell, "via1", x, y0, 95)
-                    rect(cell, "m2", x - 100, stop - 145, x + 100, y0 + 145)
-                    square(cell, "via2", x, stop, 95)
+                    rect(cell, "m2", x - half, stop - (355 if net in HEAVY else 145), x + half, y0 + 145)
+                    crossing(cell, "via2", x, stop, net)
                 else:
                     if kind == "m5":
                         rect(cell, "m5", x - 500, stop - 400, x + 500, y0 + 100)
@@ -263,29 +287,32 @@ def wire(core, stops, width, height, ports):
         lanes.setdefault(net, {}).setdefault(stop, []).append(x)
     spine_x = width + 2000
     spines = {}
+    spine_half = {net: 1000 if net in HEAVY else 100 for net in set(lanes) | set(ports)}
     for net in sorted(lanes):
         if len(lanes[net]) > 1 or net in ports:
-            spines[net] = spine_x
-            spine_x += 800
+            spines[net] = spine_x + spine_half[net]
+            spine_x += 2 * spine_half[net] + 600
     for net, by_lane in lanes.items():
         for stop, xs in by_lane.items():
-            right = spines.get(net, max(xs)) + 200
-            rect(core, "m3", min(min(xs) - 200, right - 800), stop - 100, right, stop + 100)
+            right = spines.get(net, max(xs)) + spine_half[net] + 100
+            half = lane_half(net)
+            rect(core, "m3", min(min(xs) - 300, right - 800), stop - half, right, stop + half)
         if net in spines:
             x = spines[net]
-            rect(core, "m4", x - 100, min(by_lane) - 145, x + 100, max(by_lane) + 145)
+            rect(core, "m4", x - spine_half[net], min(by_lane) - 600, x + spine_half[net], max(by_lane) + 600)
             for stop in by_lane:
-                square(core, "via3", x, stop, 95)
+                for dx in ((-300, 300) if net in HEAVY else (0,)):
+                    crossing(core, "via3", x + dx, stop, net)
 
     # ports: a short metal3 pin at the top of every spine, so unused ports get one as well
     top = height + 2000
     for k, net in enumerate(ports):
         if net not in spines:
-            spines[net] = spine_x
-            spine_x += 800
+            spines[net] = spine_x + spine_half[net]
+            spine_x += 2 * spine_half[net] + 600
         x = spines[net]
         if net in lanes:
-            rect(core, "m4", x - 100, max(lanes[net]) - 145, x + 100, top + 145)
+            rect(core, "m4", x - spine_half[net], max(lanes[net]) - 145, x + spine_half[net], top + 145)
         square(core, "via3", x, top, 95)
         square(core, "m4", x, top, 190)
         rect(core, "m3", x - 250, top - 150, x + 250, top + 150)
@@ -296,28 +323,31 @@ def wire(core, stops, width, height, ports):
 
 
 def spread(counts):
-    """Order of drains for a common-centroid row: each half spread evenly, the second half the mirror of the first."""
-    half = {net: count // 2 for net, count in counts.items()}
-    centre = [net for net, count in counts.items() if count % 2]
-    total = sum(half.values())
-    order, used = [], dict.fromkeys(half, 0)
+    """Drains of each net spread evenly along a row."""
+    total = sum(counts.values())
+    order, used = [], dict.fromkeys(counts, 0)
     for k in range(total):
-        net = max(half, key=lambda name: ((k + 1) * half[name] / total - used[name], half[name]))
+        net = max(counts, key=lambda name: ((k + 1) * counts[name] / total - used[name], counts[name]))
         used[net] += 1
         order.append(net)
-    return order + centre + order[::-1]
+    return order
 
 
-def mirror_row(name, kind, l, finger, drains, gate, rail):
-    """Interdigitated mirror: a dummy finger at each end, sources shared, two fingers a drain strip."""
-    order = spread(drains)
-    strips = [rail, rail]
-    for net in order:
-        strips += [net, rail]
-    strips.append(rail)
-    ng = len(strips) - 1
-    gates = [rail] + [gate] * (ng - 2) + [rail]
-    return mos(name, kind, finger * ng, l, ng, strips, gates, rail)
+def mirror_rows(name, kind, l, finger, drains, gate, rail):
+    """Common-centroid pair of rows, one the other reversed, with a dummy finger at each end and two fingers a drain."""
+    order = spread({net: count // 2 for net, count in drains.items()})
+    odd = [net for net, count in drains.items() if count % 2]
+    middle = len(order) // 2
+    rows = []
+    for suffix, drains_of_row in (("lower", order[:middle] + odd + order[middle:]), ("upper", order[::-1])):
+        strips = [rail, rail]
+        for net in drains_of_row:
+            strips += [net, rail]
+        strips.append(rail)
+        ng = len(strips) - 1
+        gates = [rail] + [gate] * (ng - 2) + [rail]
+        rows.append(mos(f"{name}_{suffix}", kind, finger * ng, l, ng, strips, gates, rail))
+    return rows
 
 
 class Block:
@@ -361,14 +391,15 @@ bridge = Block("hbridge", {
     "vddf": "vdd_follow", "vdd": "vdd", "vss": "vss"})
 
 # sink mirror
-# input, output, copy and trim fingers share one row in the same orientation, in a mirrored order about the
-# centre so that a gradient along the row cancels between them; the one-finger trim LSB can't share a drain
-# strip and sits just past the right-hand dummy
-sink_row = [
-    ("sink_mirror", mirror_row("sink_mirror.mirror_row", "n", 2, 1.5, {
-        sink.net("input_tap"): 20, sink.net("output_tap"): 96, sink.net("copy_tap"): 20, sink.net("trim1_tap"): 1,
-        sink.net("trim2_tap"): 2, sink.net("trim3_tap"): 4}, sink.net("mirror"), "vss")),
-    sink.mos("xtrim0_mirror", "n", "vss trim0_tap", "mirror", "vss", 1.5, 2),
+# input, output, copy and trim fingers share a common-centroid pair of rows in one orientation, the upper row the
+# lower one reversed. the odd trim1 drain sits in the middle of the lower row, and the one-finger trim0 can't
+# share a drain strip, so it sits just past the lower row's right-hand dummy
+sink_lower, sink_upper = mirror_rows("sink_mirror.mirror", "n", 2, 1.5, {
+    sink.net("input_tap"): 20, sink.net("output_tap"): 96, sink.net("copy_tap"): 20, sink.net("trim1_tap"): 1,
+    sink.net("trim2_tap"): 2, sink.net("trim3_tap"): 4}, sink.net("mirror"), "vss")
+sink_rows = [
+    [("sink_mirror", sink_lower), sink.mos("xtrim0_mirror", "n", "vss trim0_tap", "mirror", "vss", 1.5, 2)],
+    [("sink_mirror", sink_upper)],
 ]
 sink_stack = [
     sink.resistor("xbias", 1, 2, 20, ["iin", "mirror"]),
@@ -393,11 +424,9 @@ sink_stack = [
 ]
 
 # source mirror
-# input and output fingers interleaved in one row about its centre, as in the sink mirror
-source_row = [
-    ("source_mirror", mirror_row("source_mirror.mirror_row", "p", 2, 2, {
-        source.net("input_tap"): 20, source.net("output_tap"): 100}, source.net("mirror"), "vpump")),
-]
+# input and output fingers in a common-centroid pair of rows, as in the sink mirror
+source_rows = [[("source_mirror", row)] for row in mirror_rows("source_mirror.mirror", "p", 2, 2, {
+    source.net("input_tap"): 20, source.net("output_tap"): 100}, source.net("mirror"), "vpump")]
 source_stack = [
     source.resistor("xbias", 1, 2, 20, ["mirror", "bias"]),
     source.mos("xin_cascode", "p", "input_tap mirror", "bias", "vpump", 60, 1, 4),
@@ -431,18 +460,16 @@ midrail_row = [
     midrail.mos("xdiode_lower", "p", "vmid vmidf", "vmidf", "vmid", 10.8, 0.4),
     midrail.mos("xdiode_vddf", "n", "vdd vddf", "vddf", "vss", 0.8, 0.45),
 ]
-# each 30 pF capacitor is four 70.5 um squares in parallel (the kit allows 5625 um2 a device), placed A B B A
-# twice so the two halves of the divider match
-midrail_caps = []
-for k, which in enumerate("ABBAABBA"):
+# each 30 pF capacitor is four 70.5 um squares in parallel (the kit allows 5625 um2 a device), in a
+# common-centroid array of two rows, A B B A over B A A B, so the two halves of the divider match
+midrail_caps = [[], []]
+for k, which in enumerate("ABBABAAB"):
     if which == "A":
-        midrail_caps.append(midrail.capacitor(f"xcap_top_{k}", 70.5, "hr", "vmid"))
+        midrail_caps[k // 4].append(midrail.capacitor(f"xcap_top_{k}", 70.5, "hr", "vmid"))
     else:
-        midrail_caps.append(midrail.capacitor(f"xcap_bottom_{k}", 70.5, "vmid", "vss"))
-midrail_caps += [
-    midrail.capacitor("xcap_follow", 35, "vmidf", "vmid"),
-    midrail.capacitor("xcap_vddf", 35, "vddf", "vdd"),
-]
+        midrail_caps[k // 4].append(midrail.capacitor(f"xcap_bottom_{k}", 70.5, "vmid", "vss"))
+midrail_caps[0].append(midrail.capacitor("xcap_follow", 35, "vmidf", "vmid"))
+midrail_caps[1].append(midrail.capacitor("xcap_vddf", 35, "vddf", "vdd"))
 
 
 # h-bridge, one device a line: name, kind, then d g s b w l ng for mos, top bottom side for cmim,
@@ -569,9 +596,9 @@ def bridge_rows():
 
 
 rows = {
-    "sink_mirror": [sink_row, sink_stack],
-    "source_mirror": [source_row, source_stack],
-    "midrail": [midrail_row, midrail_caps],
+    "sink_mirror": sink_rows + [sink_stack],
+    "source_mirror": source_rows + [source_stack],
+    "midrail": [midrail_row] + midrail_caps,
     "hbridge": bridge_rows(),
 }
 
