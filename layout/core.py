@@ -1,10 +1,8 @@
 import os
-import sys
 
 import klayout.db as db
 
 out_path = os.environ.get("CORE_GDS", "build/core.gds")
-only_block = os.environ.get("CORE_BLOCK", "")
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -33,6 +31,16 @@ def square(cell, name, x, y, half):
 
 # nets of the electrode and switch currents, up to 8 mA, get wide straps, lanes and spines with doubled vias
 HEAVY = {"we", "ce", "vss", "vpump", "hbridge.short_mid", "hbridge.celow_mid", "hbridge.cehigh_mid"}
+
+
+# lanes and spines are ordered logic, supplies, analog, so the supplies shield the analog nets from the enables
+LOGIC = set("""sink_on sink_onb source_on source_onb ce_high_on ce_high_onb ce_low_on ce_low_onb we_low_on we_low_onb
+pump_on t0 t1 t2 t3 t0b t1b t2b t3b ce_gate source_gate source_gateb""".split())
+SUPPLIES = {"vss", "vdd", "vpump"}
+
+
+def shielded(net):
+    return (0 if net in LOGIC else 1 if net in SUPPLIES else 2, net)
 
 
 def strap_half(net):
@@ -216,8 +224,10 @@ def stack_rows(rows, block_cells):
     for index in range(len(placed) + 1):
         row = placed[index] if index < len(placed) else []
         plates = any(term[3] in ("m5", "tm1") for _, item, _, _ in row for term in item.terminals)
-        up = sorted({term[2] for _, item, _, _ in below for term in item.terminals if term[3] in ("up", "gate")})
-        down = sorted({term[2] for _, item, _, _ in row for term in item.terminals if term[3] not in ("up", "gate")})
+        up = sorted({term[2] for _, item, _, _ in below for term in item.terminals if term[3] in ("up", "gate")},
+                    key=shielded)
+        down = sorted({term[2] for _, item, _, _ in row for term in item.terminals if term[3] not in ("up", "gate")},
+                      key=shielded)
         lanes = {}
         lane = y + 1000
         for net in up:
@@ -288,7 +298,7 @@ def wire(core, stops, width, height, ports):
     spine_x = width + 2000
     spines = {}
     spine_half = {net: 1000 if net in HEAVY else 100 for net in set(lanes) | set(ports)}
-    for net in sorted(lanes):
+    for net in sorted(lanes, key=shielded):
         if len(lanes[net]) > 1 or net in ports:
             spines[net] = spine_x + spine_half[net]
             spine_x += 2 * spine_half[net] + 600
@@ -306,7 +316,7 @@ def wire(core, stops, width, height, ports):
 
     # ports: a short metal3 pin at the top of every spine, so unused ports get one as well
     top = height + 2000
-    for k, net in enumerate(ports):
+    for net in ports:
         if net not in spines:
             spines[net] = spine_x + spine_half[net]
             spine_x += 2 * spine_half[net] + 600
@@ -608,13 +618,8 @@ block_cells = {}
 for name in ("sink_mirror", "source_mirror", "midrail", "hbridge"):
     block_cells[name] = layout.create_cell(name)
     core.insert(db.CellInstArray(block_cells[name].cell_index(), db.Trans()))
-chosen = [row for name, block_rows in rows.items() if not only_block or name == only_block for row in block_rows]
-stops, width, height = stack_rows(chosen, block_cells)
+stops, width, height = stack_rows([row for block_rows in rows.values() for row in block_rows], block_cells)
 wire(core, stops, width, height, PORTS)
-for cell in list(block_cells.values()):
-    if cell.is_empty():
-        cell.delete()
-
 os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
 layout.write(out_path)
 box = core.dbbox()
