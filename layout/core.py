@@ -452,7 +452,8 @@ source_stack = [
 ]
 
 # midrail
-# the divider halves are cut in two sections each and placed A B B A, so both resistors see the same gradient
+# each divider resistor is two sections of four straight 48.125 um pieces, placed A B B A so both see the same
+# gradient, and the follower resistor is sixteen 50 um pieces; LVS merges the pieces back into one resistor each
 midrail_row = [
     midrail.resistor("xres_top_a", 0.5, 4, 48.125, ["hr", "top_half"]),
     midrail.resistor("xres_bottom_a", 0.5, 4, 48.125, ["vmidf", "bottom_half"]),
