@@ -7,11 +7,4 @@ xsink iin sink copy t0 t1 t2 t3 t0b t1b t2b t3b sink_on sink_onb pump_on vdd vss
 xsource copy src source_gate source_gateb vpump vmid vdd vss source_mirror
 xmidrail vpump we ce highest vmid vmid_follow vdd_follow vdd vss midrail
 
-* estimated wire loads
-cwire_sink sink vss 60f
-cwire_src src vss 60f
-cwire_copy copy vss 60f
-cwire_highest highest vss 60f
-cwire_vmid_follow vmid_follow vss 40f
-cwire_vdd_follow vdd_follow vss 40f
 .ends core
