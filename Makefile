@@ -7,7 +7,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all setup test pulse signoff trim crossings layout picture clean
 
-all: $(SEQUENCER) $(SEQUENCER_BRIEF) build/core.gds
+all: $(SEQUENCER) $(SEQUENCER_BRIEF) build/core.gds build/core_extracted.spice
 
 $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build
@@ -20,6 +20,14 @@ $(SEQUENCER_BRIEF): rtl/sequencer.sv rtl/sequencer_cosim.sv
 build/core.gds: layout/core.py
 	mkdir -p build
 	$(KLAYOUT) -r layout/core.py
+
+# Magic extracts every finger as a device of its own; joined again as the schematic writes them, the core simulates
+# with 130 MOS in place of 785
+CORE_SOURCES := layout/extract.toml $(addprefix cells/,core.spice hbridge.spice sink_mirror.spice source_mirror.spice midrail.spice)
+
+build/core_extracted.spice: build/core.gds $(CORE_SOURCES) scripts/merge_fingers.py
+	signoff extract layout/extract.toml core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice > $@
 
 layout: build/core.gds
 
