@@ -187,6 +187,21 @@ WE source stack at the end of the anodic phase
   at 0.07 V. The well follows src through its selector. The whole stress run stays within 3.78 V at typical and
   3.81 V at fast. Not mended yet.
 
+Source driver's latch loaded by the core's wiring
+  With the core drawn and extracted, the source mirror never turned on: the anodic current of the DC balance run was
+  2 nA. The WE source high-side driver brought out its latch node as the off command of the source mirror, and the
+  extracted wire into the core carries 161 fF where 60 fF had been estimated, so the 150 fF coupling no longer
+  flipped the latch. The latch node now stays inside the driver, and an inverter on the other latch node drives
+  the wire. The extracted balance run then gave 150.47 uA of source current against 150.50 uA of sink current at
+  typical.
+
+Extracted fingers
+  Magic extracts every finger as a device of its own, so the extracted core held 785 MOS against 130 in the
+  schematic, and a DC balance run took about three times as long. scripts/merge_fingers.py joins fingers with the
+  same model, length, gate, bulk and pair of diffusion nets into one device with their summed width, areas and
+  perimeters and ng set to their count, as the schematic writes them. signoff holds that netlist to the schematic
+  and to Magic's capacitance.
+
 Benches
 -------
 
