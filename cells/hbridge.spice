@@ -44,8 +44,9 @@ Xsink_off_n sink_off sink_on vmid vss sg13_hv_nmos w=0.5u l=10u ng=1   $ weakest
 Xsink_rest_cmd vdd sink_off gate_sink vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
 Xsink_rest_side vdd below_hi_we gate_sink vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
 Xsink_rest_pump gate_sink high_we vdd gate_sink sg13_hv_pmos w=2u l=0.4u ng=1   $ only works with the pump off
-Xsink_follow_side sink_link below_hi_we vddf vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
-Xsink_follow_cmd gate_sink sink_off sink_link vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
+* the command device sits on vddf, so the link node stays there while the sink is on
+Xsink_follow_cmd sink_link sink_off vddf vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
+Xsink_follow_side gate_sink below_hi_we sink_link vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
 
 * sink keeper
 * the keepers of the nmos stacks and of ce high tie their inner node to the middle node while the stack
@@ -55,12 +56,33 @@ Xsink_keep_side sink_keep we sink vss sg13_hv_nmos w=2u l=0.45u ng=1   $ holds t
 Xsink_keep_on sink_keep sink_en sink vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ logic, minimum
 
 * we short stack
-* its gate stays at vdd because the short only closes with we near ground
-Xshort_switch short_mid we_low vss vss sg13_hv_nmos w=40u l=0.45u ng=4   $ 8 mA in triode
-Xshort_stack we vdd short_mid vss sg13_hv_nmos w=40u l=0.45u ng=4   $ 8 mA in triode
-Xshort_keep_cmd short_keep we_low vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node against leakage
+Xshort_switch short_mid short_gate vss vss sg13_hv_nmos w=40u l=0.45u ng=4   $ 8 mA in triode
+Xshort_stack we gate_short short_mid vss sg13_hv_nmos w=40u l=0.45u ng=4   $ 8 mA in triode
+
+* we short gate drive
+* the short can close on an open or forced we at the rail, so the switch turns on through a long pull-up
+Xshort_up short_gate we_lowb vdd vdd sg13_hv_pmos w=1u l=10u ng=1   $ long, bounds the turn-on current
+Xshort_down short_gate we_lowb vss vss sg13_hv_nmos w=1u l=1u ng=1   $ bounds the release of a forced we, holds the gate within 0.2 V
+Xmiller_short we short_gate cap_cmim w=12u l=12u   $ 216 fF, we edge near 40 V/us at typical
+
+* short enable in the high domain, a copy of the sink latch
+Xshort_kick_on we_low short_on cap_cmim w=14u l=14u   $ 290 fF, flips the latch on a 20 ns edge
+Xshort_kick_off we_lowb short_off cap_cmim w=14u l=14u   $ 290 fF
+Xshort_on_p short_on short_off hr hr sg13_hv_pmos w=0.5u l=10u ng=1   $ weakest, skews to off
+Xshort_on_n short_on short_off vmid vss sg13_hv_nmos w=0.5u l=6u ng=1   $ off side strong
+Xshort_off_p short_off short_on hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ off side strong
+Xshort_off_n short_off short_on vmid vss sg13_hv_nmos w=0.5u l=10u ng=1   $ weakest
+
+* we short stacked gate, rest at vdd
+Xshort_rest_cmd vdd short_off gate_short vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
+Xshort_rest_side vdd below_hi_we gate_short vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
+Xshort_rest_pump gate_short high_we vdd gate_short sg13_hv_pmos w=2u l=0.4u ng=1   $ only works with the pump off
+Xshort_follow_cmd short_link short_off vddf vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
+Xshort_follow_side gate_short below_hi_we short_link vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
+* released by the switch gate for the same reason as the ce low keeper
+Xshort_keep_cmd short_keep short_gate vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node through the pre-edge
 Xshort_keep_side short_keep we short_mid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ holds the middle node against leakage
-Xshort_keep_on short_keep we_low short_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ logic, minimum
+Xshort_keep_on short_keep short_gate short_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ logic, minimum
 
 * ce low stack
 Xcelow_switch celow_mid celow_gate vss vss sg13_hv_nmos w=40u l=0.45u ng=4   $ 8 mA in triode
@@ -143,6 +165,7 @@ Xcehigh_rest_cmd gate_cehigh edge_on vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1   $
 Xcehigh_rest_side gate_cehigh below_lo_ce vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1   $ moves a 90 um gate in ns
 Xcehigh_follow_cmd cehigh_link edge_off vmidf vmid sg13_hv_pmos w=0.5u l=3u ng=1   $ slowed
 Xcehigh_follow_side gate_cehigh low_ce cehigh_link vmid sg13_hv_pmos w=0.5u l=3u ng=1   $ slowed
+Xcehigh_link_rest cehigh_link edge_on vmid vmid sg13_hv_pmos w=0.5u l=0.4u ng=1   $ holds the link at rest outside the window
 
 * ce high keeper
 * released by the switch gate for the same reason as the ce low keeper

@@ -13,7 +13,9 @@ Xlatch_off_p latch_off outb vpump vpump sg13_hv_pmos w=0.5u l=3u ng=1   $ off si
 Xlatch_off_n latch_off outb vmid vss sg13_hv_nmos w=0.5u l=6u ng=1   $ weakest
 
 * gate drive, fast off
-Xoff_pull out outb vpump vpump sg13_hv_pmos w=6u l=0.4u ng=1   $ turns a 100 um gate off in a few ns
+* it also takes the miller current of a forced electrode that jumps as the opposite short opens, so the gate stays
+* within 0.15 V of vpump
+Xoff_pull out outb vpump vpump sg13_hv_pmos w=12u l=0.4u ng=1   $ turns a 100 um gate off in a few ns
 
 * bounded turn-on
 * with the miller capacitor from the electrode this sets the edge rate of the switch

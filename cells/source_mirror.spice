@@ -25,5 +25,7 @@ xshield_well_src shield_well output_top src shield_well sg13_hv_pmos w=1u l=0.4u
 
 * output switch, hs low is on
 xoutput_on cascode hs bias vpump sg13_hv_pmos w=2u l=0.4u ng=1
-xoutput_off cascode hsb vpump vpump sg13_hv_pmos w=2u l=0.4u ng=1
+* the off device lifts a 300 um cascode gate within a few ns of the driver's turn-off, so the mirror stops about
+* when the bridge's stacked gate returns to vmid. a smaller one let src charge for 10 ns after the enable fell
+xoutput_off cascode hsb vpump vpump sg13_hv_pmos w=8u l=0.4u ng=1
 .ends

@@ -1,7 +1,10 @@
-"""Stress bench: the largest device voltage of the whole macro through an unforced pulse and with either electrode
-forced by a 0-to-2xVDD square wave through 1 kohm in every state, pump on and off."""
+"""Stress bench: the largest device voltage of the whole macro through an unforced pulse, a pulse with the electrodes
+open, and with either electrode forced by a 0-to-2xVDD square wave through 1 kohm across every state change, once
+high and once low at each change, pump on and off."""
 
+import concurrent.futures
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -15,87 +18,151 @@ import spicerun
 import stress
 
 STATES = (  # name, length in us, pins high
-    ("idle_pump_off", 5, ("we_low", "ce_low")),
-    ("idle_pump_on", 6, ("pump_en", "we_low", "ce_low")),
-    ("cathodic", 3, ("pump_en", "sink_en", "ce_high")),
-    ("gap", 3, ("pump_en",)),
-    ("anodic", 3, ("pump_en", "source_en", "ce_low")),
-    ("short", 3, ("pump_en", "we_low", "ce_low")),
-    ("idle_after", 3, ("we_low", "ce_low")),
+    ("idle_pump_off", 3.0, ("we_low", "ce_low")),
+    ("idle_pump_on", 2.5, ("pump_en", "we_low", "ce_low")),
+    ("cathodic", 1.5, ("pump_en", "sink_en", "ce_high")),
+    ("gap", 1.0, ("pump_en",)),
+    ("anodic", 1.5, ("pump_en", "source_en", "ce_low")),
+    ("short", 1.5, ("pump_en", "we_low", "ce_low")),
+    ("idle_after", 1.5, ("we_low", "ce_low")),
 )
-EDGE = 100e-9
-# one slow period of 1 us, then two of 400 ns, at the end of every state
-WIDTHS = (0.5e-6, 0.5e-6, 0.2e-6, 0.2e-6, 0.2e-6, 0.2e-6)
-MARGIN = 0.2e-6
 # a gap of one clock between opposite enables, as the sequencer keeps
 BREAK = 0.1e-6
+EDGE = 100e-9
+HALF_PERIOD = 200e-9
+# the forced level holds from LEAD before the first pin change of a state change to TRAIL after its last, and the
+# two alternate from one change to the next, so a change meets the wave early and late in its window
+WINDOW_SIDES = ((100e-9, 300e-9), (300e-9, 100e-9))
+LEVELS = ("high", "low")
 # the scan reads saved points, so a peak shorter than the step would be missed
 STEP = "2n"
+WORKERS = 2
+
+
+class ScheduleError(ValueError):
+    pass
 
 
 def schedule():
-    """State windows in seconds and the pin levels that give them."""
-    windows, levels, moment = {}, {pin: [(0, 0)] for pin in decks.PINS}, 0.0
+    """State windows in seconds, the pin levels that give them, the stop time and the state changes as
+    (first pin change, last pin change)."""
+    windows, levels, moment, changes = {}, {pin: [(0, 0)] for pin in decks.PINS}, 0.0, []
     for name, length, high in STATES:
         start, stop = moment, moment + length * 1e-6
         windows[name] = (start, stop)
+        moments = []
         for pin in decks.PINS:
             wanted = int(pin in high)
             if levels[pin][-1][1] != wanted:
-                turn_on = wanted and pin not in ("pump_en",)
+                turn_on = wanted and pin != "pump_en"
                 levels[pin].append((start + BREAK if turn_on else start, wanted))
+                moments.append(levels[pin][-1][0])
+        if moments and start > 0:
+            changes.append((min(moments), max(moments)))
         moment = stop
-    return windows, levels, moment
+    return windows, levels, moment, changes
 
 
-def forcing(windows, vdd):
-    """A square wave of 0 to 2 x vdd in the last part of every state, once the state has settled."""
-    points, high = [(0.0, 0.0)], 2 * vdd
-    for start, stop in windows.values():
-        moment = stop - MARGIN - sum(WIDTHS) - EDGE
-        if moment < start + MARGIN:
-            raise ValueError(f"a state from {start:g} to {stop:g} s is too short for the forcing")
-        for width in WIDTHS:
-            level = high if points[-1][1] == 0 else 0.0
-            points += [(moment, points[-1][1]), (moment + EDGE, level)]
-            moment += width
-    return "pwl(" + " ".join(f"{moment:.4g} {level:.4g}" for moment, level in points) + ")"
+def forced_windows(changes):
+    """(start, stop) of the settled forced level around each state change."""
+    result = []
+    for index, (first, last) in enumerate(changes):
+        lead, trail = WINDOW_SIDES[index % len(WINDOW_SIDES)]
+        result.append((first - lead, last + trail))
+    return result
+
+
+def forcing_points(changes, level, high, stop):
+    """Corner points of a wave that holds level ("high" is the value high, "low" is 0 V) through every state change
+    and swings as a square wave of 2 x HALF_PERIOD between them."""
+    if level not in LEVELS:
+        raise ScheduleError(f"unknown forcing level {level!r}")
+    held = high if level == "high" else 0.0
+    other = 0.0 if level == "high" else high
+    points = [(0.0, 0.0)]
+
+    def move(moment, value):
+        if points[-1][1] != value:
+            points.extend([(moment, points[-1][1]), (moment + EDGE, value)])
+
+    cursor = None
+    for start, end in forced_windows(changes):
+        if cursor is not None:
+            while cursor + 2 * EDGE + HALF_PERIOD <= start:
+                move(cursor, other if points[-1][1] == held else held)
+                cursor += EDGE + HALF_PERIOD
+        if start - EDGE < (cursor if cursor is not None else decks.LOADED):
+            raise ScheduleError(f"a forced window at {start:g} s leaves no room for its edge")
+        move(start - EDGE, held)
+        cursor = end
+    move(cursor, 0.0)
+    if points[-1][0] > stop:
+        raise ScheduleError("the forcing runs past the end of the run")
+    return points
+
+
+def value_at(points, moment):
+    """The piecewise-linear wave at moment."""
+    for (left, low), (right, high) in zip(points, points[1:]):
+        if left <= moment <= right:
+            return low if right == left else low + (high - low) * (moment - left) / (right - left)
+    return points[-1][1]
+
+
+def check_crossings(changes, waves, high):
+    """Every state change must lie inside a settled high window of one wave and a settled low window of another;
+    waves maps a level to its points."""
+    if not changes:
+        raise ScheduleError("no state change to cross")
+    for first, last in changes:
+        for level, value in (("high", high), ("low", 0.0)):
+            points = waves[level]
+            corners = [moment for moment, _ in points if first - EDGE / 2 < moment < last + EDGE / 2]
+            samples = [first, last, (first + last) / 2, *corners]
+            if any(abs(value_at(points, moment) - value) > 1e-9 for moment in samples):
+                raise ScheduleError(f"the state change at {first:g} s is not inside a forced-{level} window")
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{moment:.5g} {value:.4g}" for moment, value in points) + ")"
 
 
 def save_lines(nodes):
-    lines, chunk = [], []
-    for node in nodes:
-        chunk.append(f"v({node})")
-        if len(chunk) == 12:
-            lines.append("save " + " ".join(chunk))
-            chunk = []
-    if chunk:
-        lines.append("save " + " ".join(chunk))
+    lines = []
+    for first in range(0, len(nodes), 12):
+        lines.append("save " + " ".join(f"v({node})" for node in nodes[first:first + 12]))
     return lines
 
 
-def forced_deck(setup, electrode, nodes, vdd):
-    windows, levels, stop = schedule()
-    return "\n".join([
-        f"* {electrode} forced through every state",
-        decks.head(setup["header"], setup["netlist"], setup["root"]),
-        decks.supplies(ramp=True),
-        decks.static_word(15, 0),
-        decks.clock(True, decks.RAMP + 0.5e-6),
-        decks.static_pins(levels),
-        decks.electrode_load("5p"),
-        f"vforce force_source 0 {forcing(windows, vdd)}",
-        f"rforce force_source {electrode} 1k",
-        decks.MACRO,
+def control(nodes, stop, extra=()):
+    return [
         ".control",
         "set filetype=binary",
         *save_lines(nodes),
+        *extra,
         f"tran 5n {stop:g} 0 {STEP}",
         "write stress.raw",
         "quit",
         ".endc",
         ".end",
-    ]), windows
+    ]
+
+
+def static_deck(setup, title, nodes, load, force=None):
+    _, levels, stop, _ = schedule()
+    lines = [
+        f"* {title}",
+        decks.head(setup["header"], setup["netlist"], setup["root"]),
+        decks.supplies(ramp=True),
+        decks.static_word(15, 0),
+        decks.clock(True, decks.RAMP + 0.5e-6),
+        decks.static_pins(levels),
+        load,
+    ]
+    if force:
+        electrode, points = force
+        lines += [f"vforce force_source 0 {pwl(points)}", f"rforce force_source {electrode} 1k"]
+    return "\n".join([*lines, decks.MACRO, *control(nodes, stop)])
 
 
 def pulse_deck(setup, nodes, model):
@@ -108,15 +175,7 @@ def pulse_deck(setup, nodes, model):
         decks.sequencer(model, 3e-6),
         decks.electrode_load("5p"),
         decks.MACRO,
-        ".control",
-        "set filetype=binary",
-        *save_lines(nodes),
-        "save v(seq_pump_en) v(seq_sink_en) v(seq_source_en) v(seq_we_low)",
-        f"tran 5n 25u 0 {STEP}",
-        "write stress.raw",
-        "quit",
-        ".endc",
-        ".end",
+        *control(nodes, 25e-6, ["save v(seq_pump_en) v(seq_sink_en) v(seq_source_en) v(seq_we_low)"]),
     ])
 
 
@@ -140,6 +199,22 @@ def pulse_windows(wave, level):
     return windows
 
 
+def jobs(setup, nodes, vdd, model):
+    """(folder name, deck, prefix) of every independent run; a prefix of None marks the pulse with its sequencer."""
+    _, _, stop, changes = schedule()
+    high = 2 * vdd
+    waves = {level: forcing_points(changes, level, high, stop) for level in LEVELS}
+    check_crossings(changes, waves, high)
+    found = [("pulse", pulse_deck(setup, nodes, model), None),
+             ("open", static_deck(setup, "electrodes open", nodes, decks.pads()), "open")]
+    for electrode in ("we", "ce"):
+        for level in LEVELS:
+            deck = static_deck(setup, f"{electrode} forced {level} across every state change", nodes,
+                               decks.electrode_load("5p"), (electrode, waves[level]))
+            found.append((f"forced_{electrode}_{level}", deck, f"{electrode}_{level}"))
+    return found
+
+
 def main():
     setup = spicerun.environment()
     root = Path.cwd()
@@ -149,22 +224,27 @@ def main():
     texts = [Path(setup["netlist"]).read_text(), (root / "cells/core.spice").read_text(), (root / "cells/stimulator.spice").read_text()]
     devices = netlist.devices(texts, decks.MACRO)
     nodes = stress.node_names(devices)
-    results, cpu = {}, 0.0
+    model = spicerun.link_model(folder / "pulse", root / "build" / "sequencer_brief.vvp")
+    state_windows = schedule()[0]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    run = folder / "pulse"
-    model = spicerun.link_model(run, root / "build" / "sequencer_brief.vvp")
-    log, seconds = spicerun.run(pulse_deck(setup, nodes, model), run, "stress")
-    cpu += seconds
-    wave = rawfile.last(run / "stress.raw")
-    results |= stress.scan(wave, devices, pulse_windows(wave, vddl / 2))
+    # one run folder a worker, and each ngspice on one thread through the header
+    def simulate(job):
+        name, deck, prefix = job
+        outcome = spicerun.run(deck, folder / name, "stress")
+        retries = outcome[2] if len(outcome) > 2 else None
+        return name, prefix, retries
 
-    for electrode in ("we", "ce"):
-        run = folder / f"forced_{electrode}"
-        deck, windows = forced_deck(setup, electrode, nodes, vdd)
-        log, seconds = spicerun.run(deck, run, "stress")
-        cpu += seconds
-        wave = rawfile.last(run / "stress.raw")
-        results |= {f"{electrode}_forced_{state}": found for state, found in stress.scan(wave, devices, windows).items()}
+    results, retries = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for name, prefix, count in pool.map(simulate, jobs(setup, nodes, vdd, model)):
+            retries.append(count)
+            wave = rawfile.last(folder / name / "stress.raw")
+            if prefix is None:
+                results |= stress.scan(wave, devices, pulse_windows(wave, vddl / 2))
+            else:
+                results |= {f"{prefix}_{state}": found for state, found in stress.scan(wave, devices, state_windows).items()}
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     for state, (value, path, pair) in results.items():
         print(f"max_v_{state} = {value:.4f}")
@@ -173,7 +253,9 @@ def main():
     print(f"devices_scanned = {len(devices)}")
     print(f"max_v = {value:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    if all(isinstance(count, int) for count in retries):
+        print(f"retries = {sum(retries)}")
 
 
 if __name__ == "__main__":
-    spicerun.guard(main, measure.MeasureError, rawfile.RawError, netlist.NetlistError, stress.StressError)
+    spicerun.guard(main, measure.MeasureError, rawfile.RawError, netlist.NetlistError, stress.StressError, ScheduleError)

@@ -71,3 +71,57 @@ def test_scan_of_a_missing_node_fails():
         stress.scan(wave(), devices, {"all": (0, 2e-6)})
     with pytest.raises(stress.StressError):
         stress.scan(wave(), [netlist.Device("m1", "n", "d", "g", "s", "0")], {"none": (3e-6, 4e-6)})
+
+
+import stress_bench
+
+HIGH = 7.2
+
+
+def waves(changes, stop):
+    return {level: stress_bench.forcing_points(changes, level, HIGH, stop) for level in stress_bench.LEVELS}
+
+
+def test_schedule_changes_and_windows():
+    _, _, stop, changes = stress_bench.schedule()
+    assert stop == pytest.approx(12.5e-6)
+    assert len(changes) == 6
+    assert changes[0] == (pytest.approx(3.0e-6), pytest.approx(3.0e-6))
+    assert changes[1] == (pytest.approx(5.5e-6), pytest.approx(5.6e-6))
+    windows = stress_bench.forced_windows(changes)
+    assert windows[0] == (pytest.approx(2.9e-6), pytest.approx(3.3e-6))
+    assert windows[1] == (pytest.approx(5.2e-6), pytest.approx(5.7e-6))
+
+
+def test_every_change_is_crossed_high_and_low():
+    _, _, stop, changes = stress_bench.schedule()
+    found = waves(changes, stop)
+    stress_bench.check_crossings(changes, found, HIGH)
+    for first, last in changes:
+        assert stress_bench.value_at(found["high"], first) == pytest.approx(HIGH)
+        assert stress_bench.value_at(found["high"], last) == pytest.approx(HIGH)
+        assert stress_bench.value_at(found["low"], first) == pytest.approx(0.0)
+    # halfway up the edge ahead of the first window, and both levels between the first two changes
+    assert stress_bench.value_at(found["high"], 2.85e-6) == pytest.approx(HIGH / 2)
+    between = [stress_bench.value_at(found["low"], moment * 1e-9) for moment in range(3300, 5200, 10)]
+    assert max(between) == pytest.approx(HIGH) and min(between) == pytest.approx(0.0)
+
+
+def test_garbled_schedules_fail():
+    _, _, stop, changes = stress_bench.schedule()
+    found = waves(changes, stop)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_crossings(changes, {"high": found["low"], "low": found["high"]}, HIGH)
+    shifted = [(moment + 0.5e-6, value) for moment, value in found["high"]]
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_crossings(changes, {"high": shifted, "low": found["low"]}, HIGH)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_crossings(changes, found, 2 * HIGH)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_crossings([], found, HIGH)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.forcing_points(changes, "middle", HIGH, stop)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.forcing_points(changes, "high", HIGH, 5e-6)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.forcing_points([(0.2e-6, 0.2e-6)], "high", HIGH, stop)
