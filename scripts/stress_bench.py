@@ -85,19 +85,22 @@ def forcing_points(changes, level, high, stop):
         if points[-1][1] != value:
             points.extend([(moment, points[-1][1]), (moment + EDGE, value)])
 
+    def swing(cursor, until):
+        while cursor + 2 * EDGE + HALF_PERIOD <= until:
+            move(cursor, other if points[-1][1] == held else held)
+            cursor += EDGE + HALF_PERIOD
+
     cursor = None
     for start, end in forced_windows(changes):
         if cursor is not None:
-            while cursor + 2 * EDGE + HALF_PERIOD <= start:
-                move(cursor, other if points[-1][1] == held else held)
-                cursor += EDGE + HALF_PERIOD
+            swing(cursor, start)
         if start - EDGE < (cursor if cursor is not None else decks.LOADED):
             raise ScheduleError(f"a forced window at {start:g} s leaves no room for its edge")
         move(start - EDGE, held)
         cursor = end
-    move(cursor, 0.0)
-    if points[-1][0] > stop:
+    if cursor + EDGE > stop:
         raise ScheduleError("the forcing runs past the end of the run")
+    swing(cursor, stop)
     return points
 
 

@@ -3,7 +3,6 @@ import pytest
 
 import compliance_bench
 import pulse_bench
-import stress_bench
 
 
 def pulse_wave(cathodic=150e-6, anodic=150e-6):
@@ -86,26 +85,6 @@ def test_compliance_of_known_knees_in_both_phases():
     result = compliance_bench.figures(compliance_wave(4.0, 5.0))
     assert 3.95 <= result["cathodic_v"] < 4.05
     assert 4.95 <= result["anodic_v"] < 5.05
-
-
-def test_stress_schedule_keeps_opposite_enables_apart():
-    windows, levels, stop = stress_bench.schedule()
-    assert list(windows) == [name for name, *_ in stress_bench.STATES]
-    assert stop == pytest.approx(sum(length for _, length, _ in stress_bench.STATES) * 1e-6)
-    start = windows["cathodic"][0]
-    assert (start, 0) in levels["we_low"]
-    assert (start + stress_bench.BREAK, 1) in levels["sink_en"]
-
-
-def test_stress_forcing_reaches_twice_the_supply_in_every_state():
-    windows, _, _ = stress_bench.schedule()
-    text = stress_bench.forcing(windows, 3.6)
-    numbers = [float(word) for word in text[4:-1].split()]
-    times, levels = numbers[0::2], numbers[1::2]
-    assert max(levels) == pytest.approx(7.2)
-    assert all(b >= a for a, b in zip(times, times[1:]))
-    for start, stop in windows.values():
-        assert any(start <= moment <= stop and level == pytest.approx(7.2) for moment, level in zip(times, levels))
 
 
 def startup_wave(rise_us=0.8):
@@ -273,22 +252,6 @@ def test_guard_turns_a_bench_error_into_a_failed_exit(capsys):
     assert "no crossing" in capsys.readouterr().err
     with pytest.raises(ZeroDivisionError):
         spicerun.guard(lambda: 1 / 0, measure.MeasureError)
-
-
-def test_stress_forcing_refuses_a_state_too_short():
-    with pytest.raises(ValueError):
-        stress_bench.forcing({"short": (0.0, 1.5e-6)}, 3.6)
-
-
-def test_stress_forcing_has_a_slow_and_a_fast_period_in_every_state():
-    windows, _, _ = stress_bench.schedule()
-    numbers = [float(word) for word in stress_bench.forcing(windows, 3.6)[4:-1].split()]
-    rises = [numbers[index] for index in range(2, len(numbers), 2) if numbers[index + 1] > numbers[index - 1]]
-    for start, stop in windows.values():
-        inside = [moment for moment in rises if start <= moment <= stop]
-        periods = [later - earlier for earlier, later in zip(inside, inside[1:])]
-        assert max(periods) >= 1e-6 - 1e-12
-        assert min(periods) <= 0.4e-6 + 1e-12
 
 
 def test_trim_pulse_holds_the_rail_and_stops_the_clock():

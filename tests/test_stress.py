@@ -125,3 +125,30 @@ def test_garbled_schedules_fail():
         stress_bench.forcing_points(changes, "high", HIGH, 5e-6)
     with pytest.raises(stress_bench.ScheduleError):
         stress_bench.forcing_points([(0.2e-6, 0.2e-6)], "high", HIGH, stop)
+
+
+def test_schedule_keeps_opposite_enables_apart():
+    windows, levels, stop, _ = stress_bench.schedule()
+    assert list(windows) == [name for name, *_ in stress_bench.STATES]
+    start = windows["cathodic"][0]
+    assert (start, 0) in levels["we_low"]
+    assert (start + stress_bench.BREAK, 1) in levels["sink_en"]
+    assert (windows["idle_pump_on"][0], 1) in levels["pump_en"]
+
+
+def test_both_levels_inside_every_state():
+    windows, _, stop, changes = stress_bench.schedule()
+    found = waves(changes, stop)
+    for level in stress_bench.LEVELS:
+        times = [moment for moment, _ in found[level]]
+        assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+        for name, (start, end) in windows.items():
+            if name == "idle_pump_off":
+                continue
+            values = [stress_bench.value_at(found[level], start + step * 10e-9) for step in range(int((end - start) / 10e-9))]
+            assert max(values) == pytest.approx(HIGH) and min(values) == pytest.approx(0.0), (level, name)
+
+
+def test_changes_too_close_for_the_wave_fail():
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.forcing_points([(4e-6, 4e-6), (4.3e-6, 4.3e-6)], "high", HIGH, 10e-6)
