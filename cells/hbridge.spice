@@ -29,9 +29,15 @@ Xbelow_lo_ce_n below_lo_ce low_ce vss vss sg13_hv_nmos w=0.5u l=1u ng=1   $ weak
 Xsink_stack we gate_sink sink vss sg13_hv_nmos w=20u l=0.45u ng=2   $ 150 uA at the replica density of vddf
 
 * sink enable in the high domain
-* a weak latch flipped by the coupled enable edges, skewed to the off state for power-up
-Xsink_kick_on sink_en sink_on cap_cmim w=14u l=14u   $ 290 fF, flips the latch on a 20 ns edge
-Xsink_kick_off sink_enb sink_off cap_cmim w=14u l=14u   $ 290 fF
+* a weak latch flipped by the coupled enable edges, skewed to the off state for power-up.
+* the kicks come from inverters on vmid, so they shrink with the latch span. a forced ce can pull vpump down to
+* about 4 V in the phase, and a kick of the full vdd then drove the latch nodes a volt beyond hr and vmid
+Xsink_push_on_p sink_push_on sink_enb vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1   $ kick edge in about 2 ns
+Xsink_push_on_n sink_push_on sink_enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ kick edge in about 2 ns
+Xsink_push_off_p sink_push_off sink_en vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1   $ kick edge in about 2 ns
+Xsink_push_off_n sink_push_off sink_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ kick edge in about 2 ns
+Xsink_kick_on sink_push_on sink_on cap_cmim w=14u l=14u   $ 290 fF, flips the latch on a 20 ns edge
+Xsink_kick_off sink_push_off sink_off cap_cmim w=14u l=14u   $ 290 fF
 Xsink_on_p sink_on sink_off hr hr sg13_hv_pmos w=0.5u l=10u ng=1   $ weakest, skews to off
 Xsink_on_n sink_on sink_off vmid vss sg13_hv_nmos w=0.5u l=6u ng=1   $ off side strong
 Xsink_off_p sink_off sink_on hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ off side strong
@@ -66,6 +72,8 @@ Xshort_down short_gate we_lowb vss vss sg13_hv_nmos w=1u l=1u ng=1   $ bounds th
 Xmiller_short we short_gate cap_cmim w=12u l=12u   $ 216 fF, we edge near 40 V/us at typical
 
 * short enable in the high domain, a copy of the sink latch
+* the short only closes and opens with vpump at its level, so this latch keeps the full kick, which the follower
+* needs within a few ns of the enable
 Xshort_kick_on we_low short_on cap_cmim w=14u l=14u   $ 290 fF, flips the latch on a 20 ns edge
 Xshort_kick_off we_lowb short_off cap_cmim w=14u l=14u   $ 290 fF
 Xshort_on_p short_on short_off hr hr sg13_hv_pmos w=0.5u l=10u ng=1   $ weakest, skews to off
