@@ -30,8 +30,8 @@ STATES = (  # name, length in us, pins high
 BREAK = 0.1e-6
 EDGE = 100e-9
 HALF_PERIOD = 200e-9
-# the forced level holds from LEAD before the first pin change of a state change to TRAIL after its last, and the
-# two alternate from one change to the next, so a change meets the wave early and late in its window
+# time the forced level holds before the first pin change of a state change and after its last. the two swap from
+# one change to the next, so the changes meet the wave early and late in its window
 WINDOW_SIDES = ((100e-9, 300e-9), (300e-9, 100e-9))
 LEVELS = ("high", "low")
 # the scan reads saved points, so a peak shorter than the step would be missed
@@ -77,6 +77,8 @@ def forcing_points(changes, level, high, stop):
     and swings as a square wave of 2 x HALF_PERIOD between them."""
     if level not in LEVELS:
         raise ScheduleError(f"unknown forcing level {level!r}")
+    if not changes:
+        raise ScheduleError("no state change to force across")
     held = high if level == "high" else 0.0
     other = 0.0 if level == "high" else high
     points = [(0.0, 0.0)]

@@ -122,6 +122,8 @@ def test_garbled_schedules_fail():
     with pytest.raises(stress_bench.ScheduleError):
         stress_bench.forcing_points(changes, "middle", HIGH, stop)
     with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.forcing_points([], "high", HIGH, stop)
+    with pytest.raises(stress_bench.ScheduleError):
         stress_bench.forcing_points(changes, "high", HIGH, 5e-6)
     with pytest.raises(stress_bench.ScheduleError):
         stress_bench.forcing_points([(0.2e-6, 0.2e-6)], "high", HIGH, stop)
