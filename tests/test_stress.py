@@ -71,3 +71,86 @@ def test_scan_of_a_missing_node_fails():
         stress.scan(wave(), devices, {"all": (0, 2e-6)})
     with pytest.raises(stress.StressError):
         stress.scan(wave(), [netlist.Device("m1", "n", "d", "g", "s", "0")], {"none": (3e-6, 4e-6)})
+
+
+import stress_bench
+
+HIGH = 7.2
+
+
+def waves(changes, stop):
+    return {level: stress_bench.forcing_points(changes, level, HIGH, stop) for level in stress_bench.LEVELS}
+
+
+def test_schedule_changes_and_windows():
+    _, _, stop, changes = stress_bench.schedule()
+    assert stop == pytest.approx(12.5e-6)
+    assert len(changes) == 6
+    assert changes[0] == (pytest.approx(3.0e-6), pytest.approx(3.0e-6))
+    assert changes[1] == (pytest.approx(5.5e-6), pytest.approx(5.6e-6))
+    windows = stress_bench.forced_windows(changes)
+    assert windows[0] == (pytest.approx(2.9e-6), pytest.approx(3.3e-6))
+    assert windows[1] == (pytest.approx(5.2e-6), pytest.approx(5.7e-6))
+
+
+def test_every_change_is_crossed_high_and_low():
+    _, _, stop, changes = stress_bench.schedule()
+    found = waves(changes, stop)
+    stress_bench.check_crossings(changes, found, HIGH)
+    for first, last in changes:
+        assert stress_bench.value_at(found["high"], first) == pytest.approx(HIGH)
+        assert stress_bench.value_at(found["high"], last) == pytest.approx(HIGH)
+        assert stress_bench.value_at(found["low"], first) == pytest.approx(0.0)
+    # halfway up the edge ahead of the first window, and both levels between the first two changes
+    assert stress_bench.value_at(found["high"], 2.85e-6) == pytest.approx(HIGH / 2)
+    between = [stress_bench.value_at(found["low"], moment * 1e-9) for moment in range(3300, 5200, 10)]
+    assert max(between) == pytest.approx(HIGH) and min(between) == pytest.approx(0.0)
+
+
+def test_garbled_schedules_fail():
+    _, _, stop, changes = stress_bench.schedule()
+    found = waves(changes, stop)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_crossings(changes, {"high": found["low"], "low": found["high"]}, HIGH)
+    shifted = [(moment + 0.5e-6, value) for moment, value in found["high"]]
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_crossings(changes, {"high": shifted, "low": found["low"]}, HIGH)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_crossings(changes, found, 2 * HIGH)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_crossings([], found, HIGH)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.forcing_points(changes, "middle", HIGH, stop)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.forcing_points([], "high", HIGH, stop)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.forcing_points(changes, "high", HIGH, 5e-6)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.forcing_points([(0.2e-6, 0.2e-6)], "high", HIGH, stop)
+
+
+def test_schedule_keeps_opposite_enables_apart():
+    windows, levels, stop, _ = stress_bench.schedule()
+    assert list(windows) == [name for name, *_ in stress_bench.STATES]
+    start = windows["cathodic"][0]
+    assert (start, 0) in levels["we_low"]
+    assert (start + stress_bench.BREAK, 1) in levels["sink_en"]
+    assert (windows["idle_pump_on"][0], 1) in levels["pump_en"]
+
+
+def test_both_levels_inside_every_state():
+    windows, _, stop, changes = stress_bench.schedule()
+    found = waves(changes, stop)
+    for level in stress_bench.LEVELS:
+        times = [moment for moment, _ in found[level]]
+        assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+        for name, (start, end) in windows.items():
+            if name == "idle_pump_off":
+                continue
+            values = [stress_bench.value_at(found[level], start + step * 10e-9) for step in range(int((end - start) / 10e-9))]
+            assert max(values) == pytest.approx(HIGH) and min(values) == pytest.approx(0.0), (level, name)
+
+
+def test_changes_too_close_for_the_wave_fail():
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.forcing_points([(4e-6, 4e-6), (4.3e-6, 4.3e-6)], "high", HIGH, 10e-6)
