@@ -441,7 +441,7 @@ source_stack = [
     source.resistor("xbias", 1, 2, 20, ["mirror", "bias"]),
     source.mos("xin_cascode", "p", "input_tap mirror", "bias", "vpump", 60, 1, 4),
     source.mos("xoutput_on", "p", "bias cascode", "hs", "vpump", 2, 0.4),
-    source.mos("xoutput_off", "p", "vpump cascode", "hsb", "vpump", 2, 0.4),
+    source.mos("xoutput_off", "p", "vpump cascode", "hsb", "vpump", 8, 0.4),
     source.mos("xout_cascode", "p", "output_tap output_top", "cascode", "vpump", 300, 1, 20),
     # the output shield and its well selectors share one n-well
     source.mos("xout_shield", "p", "output_top src", "vdd", "shield_well", 200, 0.4, 20),
@@ -499,11 +499,13 @@ sink_stack           n we               gate_sink      sink             vss     
 sink_keep_side       n sink_keep        we             sink             vss           2  0.45   1
 sink_keep_on         n sink_keep        sink_en        sink             vss         0.5  0.45   1
 sink_keep_cmd        p sink_keep        sink_en        vdd              vdd           2   0.4   1
-short_keep_cmd       p short_keep       we_low         vdd              vdd           2   0.4   1
+short_keep_cmd       p short_keep       short_gate     vdd              vdd           2   0.4   1
 short_keep_side      n short_keep       we             short_mid        vss           2  0.45   1
-short_keep_on        n short_keep       we_low         short_mid        vss         0.5  0.45   1
-short_stack          n we               vdd            short_mid        vss          40  0.45   4
-short_switch         n short_mid        we_low         vss              vss          40  0.45   4
+short_keep_on        n short_keep       short_gate     short_mid        vss         0.5  0.45   1
+short_stack          n we               gate_short     short_mid        vss          40  0.45   4
+short_switch         n short_mid        short_gate     vss              vss          40  0.45   4
+short_up             p short_gate       we_lowb        vdd              vdd           1    10   1
+short_down           n short_gate       we_lowb        vss              vss           1     1   1
 celow_switch         n celow_mid        celow_gate     vss              vss          40  0.45   4
 celow_stack          n ce               gate_celow     celow_mid        vss          40  0.45   4
 celow_keep_side      n celow_keep       ce             celow_mid        vss           2  0.45   1
@@ -532,24 +534,37 @@ below_hi_we_p        p below_hi_we      high_we        hr               hr      
 below_hi_ce_p        p below_hi_ce      high_ce        hr               hr          0.5     6   1
 sink_on_p            p sink_on          sink_off       hr               hr          0.5    10   1
 sink_off_p           p sink_off         sink_on        hr               hr          0.5     6   1
+short_on_p           p short_on         short_off      hr               hr          0.5    10   1
+short_off_p          p short_off        short_on       hr               hr          0.5     6   1
+sink_push_on_p       p sink_push_on     sink_enb       vmid             vmid          2   0.4   1
+sink_push_off_p      p sink_push_off    sink_en        vmid             vmid          2   0.4   1
 celow_on_p           p celow_on         celow_off      hr               hr          0.5     4   1
 celow_off_p          p celow_off        celow_on       hr               hr          0.5     4   1
 below_hi_we_n        n below_hi_we      high_we        vmid             vss           2  0.45   1
 below_hi_ce_n        n below_hi_ce      high_ce        vmid             vss           2  0.45   1
 sink_on_n            n sink_on          sink_off       vmid             vss         0.5     6   1
 sink_off_n           n sink_off         sink_on        vmid             vss         0.5    10   1
+short_on_n           n short_on         short_off      vmid             vss         0.5     6   1
+short_off_n          n short_off        short_on       vmid             vss         0.5    10   1
+sink_push_on_n       n sink_push_on     sink_enb       vss              vss           1  0.45   1
+sink_push_off_n      n sink_push_off    sink_en        vss              vss           1  0.45   1
 celow_on_n           n celow_on         celow_off      vmid             vss         0.5     4   1
 celow_off_n          n celow_off        celow_on       vmid             vss           1  0.45   1
 celow_clear          n celow_on         below_hi_ce    vmid             vss           4  0.45   1
 cehigh_keep_cmd      n cehigh_keep      ce_hs          vmid             vss           1     2   1
 sink_rest_cmd        n vdd              sink_off       gate_sink        vss         0.5     2   1
 sink_rest_side       n vdd              below_hi_we    gate_sink        vss         0.5     2   1
+short_rest_cmd       n vdd              short_off      gate_short       vss         0.5     2   1
+short_rest_side      n vdd              below_hi_we    gate_short       vss         0.5     2   1
 celow_rest_cmd       n vdd              celow_off      gate_celow       vss           2  0.45   1
 celow_rest_side      n vdd              below_hi_ce    gate_celow       vss           2  0.45   1
 sink_rest_pump       p gate_sink        high_we        vdd              gate_sink     2   0.4   1
 celow_rest_pump      p gate_celow       high_ce        vdd              gate_celow    2   0.4   1
-sink_follow_side     p sink_link        below_hi_we    vddf             vddf          4   0.4   1
-sink_follow_cmd      p gate_sink        sink_off       sink_link        vddf          4   0.4   1
+sink_follow_cmd      p sink_link        sink_off       vddf             vddf          4   0.4   1
+sink_follow_side     p gate_sink        below_hi_we    sink_link        vddf          4   0.4   1
+short_rest_pump      p gate_short       high_we        vdd              gate_short    2   0.4   1
+short_follow_cmd     p short_link       short_off      vddf             vddf          4   0.4   1
+short_follow_side    p gate_short       below_hi_we    short_link       vddf          4   0.4   1
 celow_follow_side    p celow_link       below_hi_ce    vddf             vddf          2   0.8   1
 celow_follow_cmd     p gate_celow       celow_off      celow_link       vddf          2   0.8   1
 source_rest_cmd      p gate_source      source_en      vmid             vmid        0.5     2   1
@@ -560,6 +575,7 @@ cehigh_rest_cmd      p gate_cehigh      edge_on        vmid             vmid    
 cehigh_rest_side     p gate_cehigh      below_lo_ce    vmid             vmid          2   0.4   1
 cehigh_follow_cmd    p cehigh_link      edge_off       vmidf            vmid        0.5     3   1
 cehigh_follow_side   p gate_cehigh      low_ce         cehigh_link      vmid        0.5     3   1
+cehigh_link_rest     p cehigh_link      edge_on        vmid             vmid        0.5   0.4   1
 
 row 3: stacked pmos, each in its own n-well with its well selectors
 source_stack         p we               gate_source    src              well_source  50   0.4   4
@@ -575,8 +591,11 @@ cehigh_keep_side     p cehigh_mid       ce             cehigh_keep      cehigh_m
 cehigh_keep_on       p cehigh_mid       ce_hs          cehigh_keep      cehigh_mid  0.5   0.4   1
 
 row 4: capacitors and the edge delay
-sink_kick_on         c sink_en          sink_on        14
-sink_kick_off        c sink_enb         sink_off       14
+sink_kick_on         c sink_push_on     sink_on        14
+sink_kick_off        c sink_push_off    sink_off       14
+short_kick_on        c we_low           short_on       14
+short_kick_off       c we_lowb          short_off      14
+miller_short         c we               short_gate     12
 celow_kick           c ce_low           celow_on       10
 miller_low           c ce               celow_gate     12
 miller_high          c ce               ce_hs          12
