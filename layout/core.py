@@ -298,8 +298,18 @@ def wire(core, stops, width, height, ports):
     spine_x = width + 2000
     spines = {}
     spine_half = {net: 1000 if net in HEAVY else 100 for net in set(lanes) | set(ports)}
+    # an inner net with lanes in more than one channel gets a short spine just past its own rightmost strap, so
+    # its tracks stay short. ports and heavy nets keep their spines at the right-hand side
+    local = []
     for net in sorted(lanes, key=shielded):
-        if len(lanes[net]) > 1 or net in ports:
+        if len(lanes[net]) > 1 and net not in ports and net not in HEAVY:
+            x = max(x for xs in lanes[net].values() for x in xs) + 700
+            low, high = min(lanes[net]) - 600, max(lanes[net]) + 600
+            while any(abs(x - other) < 800 and low < other_high and other_low < high for other, other_low, other_high in local):
+                x += 800
+            local.append((x, low, high))
+            spines[net] = x
+        elif len(lanes[net]) > 1 or net in ports:
             spines[net] = spine_x + spine_half[net]
             spine_x += 2 * spine_half[net] + 600
     for net, by_lane in lanes.items():
@@ -484,7 +494,9 @@ midrail_caps[1].append(midrail.capacitor("xcap_vddf", 35, "vddf", "vdd"))
 
 
 # h-bridge, one device a line: name, kind, then d g s b w l ng for mos, top bottom side for cmim,
-# ends w l for rppd; rows run from the bottom, and a device takes its place in its row in table order
+# ends w l for rppd; rows run from the bottom, and a device takes its place in its row in table order.
+# each coupling and miller capacitor sits in the row of the latch or gate that it kicks, next to it, so that its
+# nets stay short; spread over the row the latch nodes carried 140 to 160 fF and the kicks no longer flipped them
 BRIDGE = """
 row 1: vdd domain
 low_copy_we          n we               vdd            low_we           vss           2  0.45   1
@@ -524,33 +536,40 @@ edge_nor_p1          p edge_nor_link    ce_highb       vdd              vdd     
 edge_nor_p2          p edge_on          edge_delayed   edge_nor_link    vdd           2   0.4   1
 edge_inv_p           p edge_off         edge_on        vdd              vdd           2   0.4   1
 source_keep_shield   n source_keep      vddf           source_keep_link vss           2  0.45   1
+miller_low           c ce               celow_gate     12
+miller_short         c we               short_gate     12
 
 row 2: high domain
+sink_push_on_p       p sink_push_on     sink_enb       vmid             vmid          2   0.4   1
+sink_push_on_n       n sink_push_on     sink_enb       vss              vss           1  0.45   1
+sink_kick_on         c sink_push_on     sink_on        14
+sink_on_p            p sink_on          sink_off       hr               hr          0.5    10   1
+sink_on_n            n sink_on          sink_off       vmid             vss         0.5     6   1
+sink_off_n           n sink_off         sink_on        vmid             vss         0.5    10   1
+sink_off_p           p sink_off         sink_on        hr               hr          0.5     6   1
+sink_kick_off        c sink_push_off    sink_off       14
+sink_push_off_n      n sink_push_off    sink_en        vss              vss           1  0.45   1
+sink_push_off_p      p sink_push_off    sink_en        vmid             vmid          2   0.4   1
+short_kick_on        c we_low           short_on       14
+short_on_p           p short_on         short_off      hr               hr          0.5    10   1
+short_on_n           n short_on         short_off      vmid             vss         0.5     6   1
+short_off_n          n short_off        short_on       vmid             vss         0.5    10   1
+short_off_p          p short_off        short_on       hr               hr          0.5     6   1
+short_kick_off       c we_lowb          short_off      14
+celow_kick           c ce_low           celow_on       10
+celow_on_p           p celow_on         celow_off      hr               hr          0.5     4   1
+celow_on_n           n celow_on         celow_off      vmid             vss         0.5     4   1
+celow_clear          n celow_on         below_hi_ce    vmid             vss           4  0.45   1
+celow_off_n          n celow_off        celow_on       vmid             vss           1  0.45   1
+celow_off_p          p celow_off        celow_on       hr               hr          0.5     4   1
 high_copy_we         p we               vmid           high_we          high_we       2   0.4   1
 high_keep_we         p vmid             we             high_we          high_we       1   0.4   1
 high_copy_ce         p ce               vmid           high_ce          high_ce       2   0.4   1
 high_keep_ce         p vmid             ce             high_ce          high_ce       1   0.4   1
 below_hi_we_p        p below_hi_we      high_we        hr               hr          0.5     6   1
 below_hi_ce_p        p below_hi_ce      high_ce        hr               hr          0.5     6   1
-sink_on_p            p sink_on          sink_off       hr               hr          0.5    10   1
-sink_off_p           p sink_off         sink_on        hr               hr          0.5     6   1
-short_on_p           p short_on         short_off      hr               hr          0.5    10   1
-short_off_p          p short_off        short_on       hr               hr          0.5     6   1
-sink_push_on_p       p sink_push_on     sink_enb       vmid             vmid          2   0.4   1
-sink_push_off_p      p sink_push_off    sink_en        vmid             vmid          2   0.4   1
-celow_on_p           p celow_on         celow_off      hr               hr          0.5     4   1
-celow_off_p          p celow_off        celow_on       hr               hr          0.5     4   1
 below_hi_we_n        n below_hi_we      high_we        vmid             vss           2  0.45   1
 below_hi_ce_n        n below_hi_ce      high_ce        vmid             vss           2  0.45   1
-sink_on_n            n sink_on          sink_off       vmid             vss         0.5     6   1
-sink_off_n           n sink_off         sink_on        vmid             vss         0.5    10   1
-short_on_n           n short_on         short_off      vmid             vss         0.5     6   1
-short_off_n          n short_off        short_on       vmid             vss         0.5    10   1
-sink_push_on_n       n sink_push_on     sink_enb       vss              vss           1  0.45   1
-sink_push_off_n      n sink_push_off    sink_en        vss              vss           1  0.45   1
-celow_on_n           n celow_on         celow_off      vmid             vss         0.5     4   1
-celow_off_n          n celow_off        celow_on       vmid             vss           1  0.45   1
-celow_clear          n celow_on         below_hi_ce    vmid             vss           4  0.45   1
 cehigh_keep_cmd      n cehigh_keep      ce_hs          vmid             vss           1     2   1
 sink_rest_cmd        n vdd              sink_off       gate_sink        vss         0.5     2   1
 sink_rest_side       n vdd              below_hi_we    gate_sink        vss         0.5     2   1
@@ -591,13 +610,6 @@ cehigh_keep_side     p cehigh_mid       ce             cehigh_keep      cehigh_m
 cehigh_keep_on       p cehigh_mid       ce_hs          cehigh_keep      cehigh_mid  0.5   0.4   1
 
 row 4: capacitors and the edge delay
-sink_kick_on         c sink_push_on     sink_on        14
-sink_kick_off        c sink_push_off    sink_off       14
-short_kick_on        c we_low           short_on       14
-short_kick_off       c we_lowb          short_off      14
-miller_short         c we               short_gate     12
-celow_kick           c ce_low           celow_on       10
-miller_low           c ce               celow_gate     12
 miller_high          c ce               ce_hs          12
 edge_cap             c edge_delayed     vss            26
 edge_res             r ce_high          edge_delayed   0.5 1000

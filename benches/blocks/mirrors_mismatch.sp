@@ -1,12 +1,5 @@
 mirrors mismatch bench: source-to-sink balance at full scale, before and after trim
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.include ../../cells/dac.spice
-.include ../../cells/sink_mirror.spice
-.include ../../cells/source_mirror.spice
-.temp -20
-.option seed=1
-.param vdd=3.0 vpump={2*vdd - 0.26} vmid={vpump/2}
+.param vpump={2*vdd - 0.26} vmid={vpump/2}
 
 * supplies and reference
 vvdd vdd 0 {vdd}
