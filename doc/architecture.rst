@@ -81,7 +81,13 @@ Blocks
        stack, electrode sensing, stacked-gate selection, keepers, n-well selectors and the bounded turn-on of the CE
        switches (216 fF Miller capacitors from CE onto the CE high and CE low switch gates).
    * - core
-     - hbridge, sink_mirror, source_mirror and midrail: the part that is drawn.
+     - hbridge, sink_mirror, source_mirror and midrail: the part that is drawn, by layout/core.py (a klayout.db
+       script on the kit's PCells). Devices sit in rows over routing channels, with Metal3 tracks and Metal4
+       spines. The sink mirror's input, output, copy and trim fingers, and the source mirror's input and output
+       fingers, share common-centroid pairs of rows with dummies at both ends. The divider resistors are placed
+       A B B A and the midrail capacitors in a common-centroid array. Each stacked PMOS has its own n-well with its
+       selectors. The core's extraction (Magic, capacitance only) has its fingers joined as the schematic writes
+       them, and it replaces the schematic in every bench.
    * - stimulator
      - The top netlist with the pins, fifteen level shifters, the pump, the DAC, two high-side drivers, the core and
        estimated wire loads.
@@ -96,14 +102,25 @@ to the follower level (VDDF for NMOS, VMIDF for PMOS), so that the middle node s
 stack the follower is allowed only for about 0.6 us after CE_HIGH rises (an rppd and cap_cmim one-shot), which
 covers the slowest edge, and for the CE low stack only until CE has crossed the reference (a latch set by the
 enable edge and cleared by the sensing). The WE sink and WE source stacks keep the follower through their phases.
-The WE short stack's gate stays on VDD, because the short only closes with WE near ground.
+The WE short stack has a follower of its own, set by a latch that WE_LOW kicks, because the short can close on an
+open or forced WE at the rail. Every follower's link node (between its command and side PMOS) is held at a defined
+level while the follower is idle: the command device of the WE sink and WE short followers sits on VDDF, and the CE
+high link has a rest device to VMID outside the edge window.
 
 Keepers tie the middle node of every stack to its reference while the stack is off and its electrode lies beyond
 the reference. The CE keepers are released by the switch gate rather than by the enable, so the middle node is held
 until the switch conducts. A parallel device ties each keeper's inner node to the middle node while the stack
 conducts. The WE source keeper's command device is gated from the VDD domain, so an NMOS shield with its gate on
 VDDF holds its drain near VDD and it stays off while src sits above VDD. Each stacked PMOS has its own n-well, selected to the higher of its source and drain. The CE switch gates
-are driven through bounded currents with Miller capacitors from CE, so CE slews at 40 to 60 V/us at a phase edge.
+and the WE short switch gate are driven through bounded currents with Miller capacitors from their electrode, so
+the electrode slews at 40 to 60 V/us at a phase edge.
+
+The latches of the high domain (VMID to HR) are flipped by coupling capacitors of 150 to 290 fF. The WE sink
+latch is kicked from two inverters on VMID, so its kick shrinks with a sagging rail. A kick only flips its latch
+while the latch node carries little wiring, so in the drawn core each coupling capacitor sits next to its latch
+(30 to 75 fF of extracted wiring on the latch nodes). The high-side drivers keep their latch nodes inside the
+cell; the source mirror's off command, whose wire into the core carries about 160 fF, comes from an inverter on
+the driver's other latch node.
 
 Sequencer
 ---------
@@ -129,3 +146,22 @@ Supply sequence
 
 VDDL may rise after VDD and fall before it. While it is absent every enable rests off and both shorts rest on.
 With the pump off, VPUMP sits 0.3 to 0.5 V below VDD, VMID at half of it, and the NMOS stacked gates rest on VDD.
+
+The logic supply may also sag while VDD stays up. The VDDL detector asserts above the level where the shifters stop
+flipping, so the enables rest within 2.5 to 5.6 us of a sag to 0.8 V at the three corners, whatever the frozen
+logic holds on its outputs.
+
+VDD must not fall while VPUMP is charged. Nothing discharges the rail when VDD is lost: a run at the fast corner
+(3.6 V, 85 C) with the pump running and VDD falling to 0 in 1 us left VPUMP at 5.5 V after 1 us and 4.1 V after
+10 us, and 18 devices above 3.9 V, the worst the pump's rail hold at 5.47 V. The integrator must disable the pump
+and wait about 40 us before VDD is removed, until a discharge is built.
+
+Pump edges
+----------
+
+The bottom-plate drivers switch hard, so the plates move at about 8 V/ns and each pump edge costs the solver about
+100 time points, nine tenths of a pumped pulse's cost. A slew-limited predriver was tried: at 4.6, 3.8 and 1 V/ns
+the efficiency on the pump block bench fell from 77.2% to 70.1%, 64.8% and 42.8%, because both switches of a side
+conduct while the top plates cross, and the whole macro took more time points, not fewer, because the predriver's
+own edges cost as much as the slower plates save. Bounded plate edges need switch gates driven apart from the
+tops, which this pump does not have.
