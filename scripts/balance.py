@@ -8,9 +8,10 @@ import measure
 import rawfile
 import spicerun
 
-CATHODIC = (3.1e-6, 7.0e-6)
-ANODIC = (7.1e-6, 11.0e-6)
+CATHODIC = (4.1e-6, 8.0e-6)
+ANODIC = (9.1e-6, 13.0e-6)
 SETTLED = 1.0e-6
+WE_EDGE = 1.0e-6
 
 
 def deck(setup, code, trim, conditions):
@@ -23,7 +24,8 @@ def deck(setup, code, trim, conditions):
         "ce_high": [(0, 0), (CATHODIC[0], 1), (CATHODIC[1], 0)],
         "source_en": [(0, 0), (ANODIC[0], 1)],
     }
-    cathodic_level, anodic_level = CATHODIC[0] - 0.05e-6, CATHODIC[1] + 0.05e-6
+    # the working electrode moves over 1 us while both stacks are off, as a tester's source would
+    rise, fall = CATHODIC[0] - WE_EDGE - 0.05e-6, CATHODIC[1]
     return "\n".join([
         "* source and sink balance",
         decks.head(setup["header"], setup["netlist"], setup["root"], conditions),
@@ -32,8 +34,8 @@ def deck(setup, code, trim, conditions):
         decks.clock(False),
         decks.static_pins(pins),
         decks.forced_rail(),
-        f"vwe we_source 0 pwl(0 0 {cathodic_level:g} 0 {CATHODIC[0]:g} {{2*vdd-0.95}} "
-        f"{CATHODIC[1]:g} {{2*vdd-0.95}} {anodic_level:g} 0.7)",
+        f"vwe we_source 0 pwl(0 0 {rise:g} 0 {rise + WE_EDGE:g} {{2*vdd-0.95}} "
+        f"{fall:g} {{2*vdd-0.95}} {fall + WE_EDGE:g} 0.7)",
         "rwe we_source we 100",
         "rce ce 0 10meg",
         # a bare CE on 10 Mohm falls too fast at power-up and stops the solver

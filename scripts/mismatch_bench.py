@@ -40,6 +40,7 @@ def main():
     print(f"mismatch_pct = {results['trimmed']:.4f}")
     print(f"mismatch_untrimmed_pct = {results['untrimmed']:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"retries = {spicerun.retries}")
 
 
 if __name__ == "__main__":

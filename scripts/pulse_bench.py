@@ -127,6 +127,7 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"retries = {spicerun.retries}")
 
 
 if __name__ == "__main__":

@@ -47,6 +47,9 @@ FALLBACKS = (("", None), (".options method=trap", None), ("", 2e-9), (".options 
              (".options method=gear reltol=3e-4", None), (".options method=trap trtol=1", None), ("", 1e-9),
              (".options method=trap", 1e-9), (".options method=gear reltol=3e-4", 1e-9))
 STEP_FAILURE = re.compile(r"timestep too small", re.I)
+
+# runs repeated under a later setting since the bench started
+retries = 0
 TRAN = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+)(?:[ \t]+(\S+)(?:[ \t]+(\S+))?)?(.*)$", re.I | re.M)
 
 
@@ -78,7 +81,8 @@ def limit_step(deck, step):
 def run(deck, folder, name):
     """Write deck as NAME.sp in folder, run it there and return (log text, CPU seconds). A run that stops with a
     time step too small is repeated with the next setting of FALLBACKS, written before the deck's .control; every
-    attempt keeps its deck and log."""
+    attempt keeps its deck and log, and each repeat adds one to retries."""
+    global retries
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "\n.control" not in deck:
@@ -93,6 +97,7 @@ def run(deck, folder, name):
             continue
         tried.add(text)
         if stopped:
+            retries += 1
             print(f"note: {stopped} stopped with a time step too small; repeated with {options or 'the deck options'} "
                   f"and {f'a largest step of {step:g} s' if step else 'its own largest step'}")
         path.write_text(text if text.endswith("\n") else text + "\n")
@@ -143,6 +148,7 @@ def report(figures, seconds):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"cpu_s = {seconds:.1f}")
+    print(f"retries = {retries}")
 
 
 def guard(main, *errors):

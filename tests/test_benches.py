@@ -202,6 +202,28 @@ def test_a_setting_that_leaves_the_deck_as_it_was_is_not_run_again(tmp_path, mon
     assert (tmp_path / "case.retry4.sp").exists()
 
 
+def test_retries_count_only_the_runs_repeated(tmp_path, monkeypatch, capsys):
+    import spicerun
+
+    monkeypatch.setattr(spicerun, "retries", 0)
+    stopping_ngspice(monkeypatch, 0)
+    spicerun.run("* deck\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n", tmp_path / "first", "case")
+    assert spicerun.retries == 0
+
+    calls = stopping_ngspice(monkeypatch, 3)
+    spicerun.run("* deck\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n", tmp_path / "second", "case")
+    assert len(calls) == 4 and spicerun.retries == 3
+
+    # a setting that leaves the deck unchanged is skipped and not counted
+    calls = stopping_ngspice(monkeypatch, 2)
+    spicerun.run("* deck\nr1 a 0 1\n.control\ntran 5n 26u 0 2n\n.endc\n.end\n", tmp_path / "third", "case")
+    assert len(calls) == 3 and spicerun.retries == 5
+
+    spicerun.report({"charge_nc": 3.0}, 12.0)
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[-2:] == ["cpu_s = 12.0", "retries = 5"]
+
+
 def test_step_limit_keeps_a_shorter_step_and_refuses_an_unreadable_tran():
     import spicerun
 

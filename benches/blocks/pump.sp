@@ -69,7 +69,9 @@ bshift shift 0 v=max(max(max(abs(v(clk)-v(supply)), abs(v(clk))), max(abs(v(clkb
 
 .options method=gear reltol=1e-4
 .control
+set num_threads=1
 save v(vpump) v(supply) v(en) v(stress) v(shift) v(force) i(vmeter) @n.xpump.xlimit_cascode.nsg13_hv_pmos[ids]
++ v(xpump.bottom_a) v(xpump.top_a)
 tran 1n 80u 0 5n
 let vdd_level = vecmax(v(supply))
 let target = 1.8*vdd_level
@@ -92,6 +94,14 @@ let supply_power = v(supply)*i(vmeter)
 meas tran power_in avg supply_power from=60u to=65u
 let load_current = 196e-6
 let efficiency_pct = 100*vpump_mean*load_current/power_in
+meas tran supply_peak max i(vmeter) from=60u to=65u
+let supply_peak_ma = supply_peak*1e3
+
+* fastest plate edges in steady state
+let bottom_slew = abs(deriv(v(xpump.bottom_a)))*1e-9
+let top_slew = abs(deriv(v(xpump.top_a)))*1e-9
+meas tran bottom_slew_max max bottom_slew from=60u to=65u
+meas tran top_slew_max max top_slew from=60u to=65u
 
 * collapse and recovery
 meas tran vpump_collapsed min v(vpump) from=65u to=67.1u
@@ -117,6 +127,9 @@ echo "rise_us = $&rise_us"
 echo "vpump_v = $&vpump_mean"
 echo "ripple_mv = $&ripple_mv"
 echo "efficiency_pct = $&efficiency_pct"
+echo "supply_peak_ma = $&supply_peak_ma"
+echo "bottom_slew_v_per_ns = $&bottom_slew_max"
+echo "top_slew_v_per_ns = $&top_slew_max"
 echo "vpump_collapsed_v = $&vpump_collapsed"
 echo "recovery_us = $&recovery_us"
 echo "limit_ua = $&limit_ua"
@@ -126,5 +139,6 @@ echo "stress_steady_v = $&stress_steady"
 echo "stress_collapse_v = $&stress_collapse"
 echo "stress_disable_v = $&stress_disable"
 echo "shifter_output_v = $&shift_max"
+rusage all
 .endc
 .end
