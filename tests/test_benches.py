@@ -319,3 +319,18 @@ def test_trim_pulse_holds_the_rail_and_stops_the_clock():
     running = pulse_bench.pulse_deck(setup, "./sequencer.vvp", 0)
     assert "vrail rail_source 0" in forced and "vclock clk_source 0 0\n" in forced
     assert "vrail" not in running and "vclock clk_source 0 pulse(" in running
+
+
+def test_balance_deck_moves_we_over_a_microsecond_with_the_stacks_off():
+    import re
+
+    import balance
+
+    deck = balance.deck({"header": "h", "netlist": "n", "root": "/project"}, 15, 0, ())
+    numbers = re.search(r"^vwe we_source 0 pwl\(([^)]*)\)", deck, re.M).group(1).split()
+    times = [float(word) for word in numbers[0::2]]
+    assert times[2] - times[1] == pytest.approx(1e-6)
+    assert times[4] - times[3] == pytest.approx(1e-6)
+    assert times[2] < balance.CATHODIC[0] and times[4] < balance.ANODIC[0]
+    assert balance.CATHODIC[1] - balance.SETTLED - balance.CATHODIC[0] >= 2.5e-6
+    assert balance.ANODIC[1] - balance.SETTLED - times[4] >= 2.5e-6
