@@ -9,7 +9,7 @@ import rawfile
 import spicerun
 
 CATHODIC = (4.1e-6, 8.0e-6)
-ANODIC = (9.1e-6, 13.0e-6)
+ANODIC = (8.1e-6, 12.0e-6)
 SETTLED = 1.0e-6
 WE_EDGE = 1.0e-6
 
@@ -24,7 +24,8 @@ def deck(setup, code, trim, conditions):
         "ce_high": [(0, 0), (CATHODIC[0], 1), (CATHODIC[1], 0)],
         "source_en": [(0, 0), (ANODIC[0], 1)],
     }
-    # the working electrode moves over 1 us while both stacks are off, as a tester's source would
+    # the working electrode moves over 1 us, as a tester's source would, before the cathodic enables and
+    # after the anodic ones, so that CE floats no longer than one clock between the phases
     rise, fall = CATHODIC[0] - WE_EDGE - 0.05e-6, CATHODIC[1]
     return "\n".join([
         "* source and sink balance",

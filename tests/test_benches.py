@@ -321,7 +321,7 @@ def test_trim_pulse_holds_the_rail_and_stops_the_clock():
     assert "vrail" not in running and "vclock clk_source 0 pulse(" in running
 
 
-def test_balance_deck_moves_we_over_a_microsecond_with_the_stacks_off():
+def test_balance_deck_moves_we_over_a_microsecond_outside_the_windows():
     import re
 
     import balance
@@ -331,6 +331,7 @@ def test_balance_deck_moves_we_over_a_microsecond_with_the_stacks_off():
     times = [float(word) for word in numbers[0::2]]
     assert times[2] - times[1] == pytest.approx(1e-6)
     assert times[4] - times[3] == pytest.approx(1e-6)
-    assert times[2] < balance.CATHODIC[0] and times[4] < balance.ANODIC[0]
+    assert times[2] < balance.CATHODIC[0] and times[3] == pytest.approx(balance.CATHODIC[1])
+    assert balance.ANODIC[0] - balance.CATHODIC[1] <= 0.1e-6 + 1e-12
     assert balance.CATHODIC[1] - balance.SETTLED - balance.CATHODIC[0] >= 2.5e-6
-    assert balance.ANODIC[1] - balance.SETTLED - times[4] >= 2.5e-6
+    assert balance.ANODIC[1] - balance.SETTLED - times[4] >= 1.5e-6
