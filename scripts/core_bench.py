@@ -41,6 +41,7 @@ def main():
     print(f"i_sink_ua = {sink * 1e6:.4f}")
     print(f"i_source_ua = {source * 1e6:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"retries = {spicerun.retries}")
 
 
 if __name__ == "__main__":

@@ -236,14 +236,12 @@ def main():
     # one run folder a worker, and each ngspice on one thread through the header
     def simulate(job):
         name, deck, prefix = job
-        outcome = spicerun.run(deck, folder / name, "stress")
-        retries = outcome[2] if len(outcome) > 2 else None
-        return name, prefix, retries
+        spicerun.run(deck, folder / name, "stress")
+        return name, prefix
 
-    results, retries = {}, []
+    results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for name, prefix, count in pool.map(simulate, jobs(setup, nodes, vdd, model)):
-            retries.append(count)
+        for name, prefix in pool.map(simulate, jobs(setup, nodes, vdd, model)):
             wave = rawfile.last(folder / name / "stress.raw")
             if prefix is None:
                 results |= stress.scan(wave, devices, pulse_windows(wave, vddl / 2))
@@ -258,6 +256,7 @@ def main():
     print(f"devices_scanned = {len(devices)}")
     print(f"max_v = {value:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"retries = {spicerun.retries}")
     if all(isinstance(count, int) for count in retries):
         print(f"retries = {sum(retries)}")
 

@@ -58,6 +58,7 @@ def main():
     for name, value in figures(rawfile.last(folder / "supply.raw")).items():
         print(f"{name} = {value:.4f}")
     print(f"cpu_s = {seconds:.1f}")
+    print(f"retries = {spicerun.retries}")
 
 
 if __name__ == "__main__":

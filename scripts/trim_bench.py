@@ -61,6 +61,7 @@ def main():
     _, q_cath, q_anod = pulse_bench.charges(wave, 1.2)
     print(f"charge_mismatch_worst_pct = {measure.mismatch_pct(q_cath, q_anod):.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"retries = {spicerun.retries}")
 
 
 if __name__ == "__main__":

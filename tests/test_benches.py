@@ -183,6 +183,28 @@ def test_a_setting_that_leaves_the_deck_as_it_was_is_not_run_again(tmp_path, mon
     assert (tmp_path / "case.retry4.sp").exists()
 
 
+def test_retries_count_only_the_runs_repeated(tmp_path, monkeypatch, capsys):
+    import spicerun
+
+    monkeypatch.setattr(spicerun, "retries", 0)
+    stopping_ngspice(monkeypatch, 0)
+    spicerun.run("* deck\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n", tmp_path / "first", "case")
+    assert spicerun.retries == 0
+
+    calls = stopping_ngspice(monkeypatch, 3)
+    spicerun.run("* deck\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n", tmp_path / "second", "case")
+    assert len(calls) == 4 and spicerun.retries == 3
+
+    # a setting that leaves the deck unchanged is skipped and not counted
+    calls = stopping_ngspice(monkeypatch, 2)
+    spicerun.run("* deck\nr1 a 0 1\n.control\ntran 5n 26u 0 2n\n.endc\n.end\n", tmp_path / "third", "case")
+    assert len(calls) == 3 and spicerun.retries == 5
+
+    spicerun.report({"charge_nc": 3.0}, 12.0)
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[-2:] == ["cpu_s = 12.0", "retries = 5"]
+
+
 def test_step_limit_keeps_a_shorter_step_and_refuses_an_unreadable_tran():
     import spicerun
 
@@ -293,3 +315,19 @@ def test_supply_figures_need_the_whole_run():
     del wave["i(vlogic)"]
     with pytest.raises(KeyError):
         supply_bench.figures(wave)
+
+
+def test_balance_deck_moves_we_over_a_microsecond_outside_the_windows():
+    import re
+
+    import balance
+
+    deck = balance.deck({"header": "h", "netlist": "n", "root": "/project"}, 15, 0, ())
+    numbers = re.search(r"^vwe we_source 0 pwl\(([^)]*)\)", deck, re.M).group(1).split()
+    times = [float(word) for word in numbers[0::2]]
+    assert times[2] - times[1] == pytest.approx(1e-6)
+    assert times[4] - times[3] == pytest.approx(1e-6)
+    assert times[2] < balance.CATHODIC[0] and times[3] == pytest.approx(balance.CATHODIC[1])
+    assert balance.ANODIC[0] - balance.CATHODIC[1] <= 0.1e-6 + 1e-12
+    assert balance.CATHODIC[1] - balance.SETTLED - balance.CATHODIC[0] >= 2.5e-6
+    assert balance.ANODIC[1] - balance.SETTLED - times[4] >= 1.5e-6
