@@ -257,8 +257,6 @@ def main():
     print(f"max_v = {value:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"retries = {spicerun.retries}")
-    if all(isinstance(count, int) for count in retries):
-        print(f"retries = {sum(retries)}")
 
 
 if __name__ == "__main__":
