@@ -95,8 +95,7 @@ def windows():
 
 def macro_devices(setup):
     root = Path(setup["root"])
-    texts = [Path(setup["netlist"]).read_text(), (root / "cells/core.spice").read_text(),
-             (root / "cells/stimulator.spice").read_text()]
+    texts = [Path(setup["netlist"]).read_text(), (root / "cells/stimulator.spice").read_text()]
     return netlist.devices(texts, decks.MACRO)
 
 
