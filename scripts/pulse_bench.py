@@ -68,6 +68,11 @@ def figures(wave, vddl):
     rail = wave["v(vpump)"] * wave["i(@r.xdut.rrail[i])"]
     pump = wave["v(vdd)"] * wave["i(@r.xdut.rpump_supply[i])"]
     phases = {name: measure.mean(time, power, *window["enable"]) for name, window in windows.items()}
+    gap = (windows["cathodic"]["enable"][1], windows["anodic"]["enable"][0])
+    for name, (start, stop) in (("cathodic", windows["cathodic"]["enable"]), ("gap", gap),
+                                ("anodic", windows["anodic"]["enable"])):
+        result[f"idd_{name}_ua"] = -measure.mean(time, wave["i(vsupply)"], start, stop) * 1e6
+        result[f"iddl_{name}_ua"] = -measure.mean(time, wave["i(vlogic)"], start, stop) * 1e6
     worse, result["supply_mw"] = measure.worst(phases)
     result["supply_mw"] *= 1e3
     enable = windows[worse]["enable"]

@@ -38,6 +38,10 @@ def test_pulse_figures_of_a_known_pulse():
     assert result["charge_error_pct"] < 0.2
     assert result["supply_mw"] == pytest.approx(0.9e-3 * 3.3 * 1e3, rel=1e-2)
     assert result["pump_eff_pct"] == pytest.approx(100 * 6.0 * 0.2 / (3.3 * 0.5), rel=1e-3)
+    assert result["idd_cathodic_ua"] == pytest.approx(600, rel=1e-2)
+    assert result["idd_gap_ua"] == pytest.approx(100, rel=1e-2)
+    assert result["idd_anodic_ua"] == pytest.approx(900, rel=1e-2)
+    assert result["iddl_anodic_ua"] == pytest.approx(0, abs=1e-6)
 
 
 def test_pulse_figures_pick_the_worse_phase_in_both_orders():
