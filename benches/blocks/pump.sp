@@ -1,13 +1,5 @@
 pump block bench
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../../cells/level_shifter.spice
-.include ../../cells/vddl_detector.spice
-.include ../../cells/pump.spice
-.param vdd=3.3 vddl=1.2
-.temp 27
 
 * supplies
 vsupply supply_source 0 pwl(0 0 1u {vdd})
@@ -139,6 +131,5 @@ echo "stress_steady_v = $&stress_steady"
 echo "stress_collapse_v = $&stress_collapse"
 echo "stress_disable_v = $&stress_disable"
 echo "shifter_output_v = $&shift_max"
-rusage all
 .endc
 .end
