@@ -36,7 +36,7 @@ WINDOW_SIDES = ((100e-9, 300e-9), (300e-9, 100e-9))
 LEVELS = ("high", "low")
 # the scan reads saved points, so a peak shorter than the step would be missed
 STEP = "2n"
-WORKERS = 2
+WORKERS = 3
 
 
 class ScheduleError(ValueError):
