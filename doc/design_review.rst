@@ -254,3 +254,124 @@ The source shield's own stress, the sink shield's node after SINK_EN falls, the 
 the reader's arithmetic at most 0.23 pC of extra charge), the wire loads on the code and trim nets, the driver
 power and the trim, DAC and sequencer arithmetic were checked and found sound. The whole macro, the pump start-up,
 the level shifters and the VDDL detector were not simulated in this review.
+
+Review of the landed macro
+--------------------------
+
+The landed macro was run again on a clean clone at the three corners, and every cell was read for transition and
+fault cases. Each finding was mended in this round or stays on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The stress bench returned its forcing to 0 V before every state change. With an electrode forced high across
+       the cathodic start, the CE high follower's link node, floating between two off PMOS, was kicked to -2.15 V
+       (5.75 V from gate to source at typical, 7.7 V at fast). Across the short the WE sink rest device saw 4.16 V,
+       and with the electrodes open the WE short stack saw 4.85 V as it closed on WE at the rail.
+     - serious
+     - A rest device holds the CE high link at VMID outside its edge window. The WE sink follower's command PMOS sits
+       on VDDF. The WE short has a bounded turn-on with a Miller capacitor from WE and a follower with its own latch.
+     - Stress bench: forcing held high and held low across every state change, early and late in the wave, pump on
+       and off, and a pulse with the electrodes open, at 3.6 V at the three corners.
+   * - At slow with WE forced in the short, the WE source stacked PMOS saw 3.99 V from drain to well, because the
+       source mirror kept charging src for about 10 ns after SOURCE_EN fell.
+     - serious
+     - The source mirror's off device is 8 um in place of 2 um, so the cascode gate lifts within a few ns.
+     - Stress bench at slow.
+   * - A logic supply that decays slowly held the enables: a shifter stopped flipping below 0.85 V of VDDL at ss,
+       -20 C, while the detector asserted only below 0.65 V.
+     - serious
+     - The detector repeats a shifter's contest with a stronger load and asserts at 0.80 to 1.01 V, 90 to 160 mV
+       above the shifters' limit, and releases below 1.05 V.
+     - Block bench vddl_sag (VDDL held at 0.8 V, inputs high) at the three corners and the crossings.
+   * - VPUMP stays charged for 25 to 40 us after VDD is lost.
+     - serious
+     - Open. Two discharge circuits were tried and failed (an NMOS sense on VMID tripped 4.5 V too late, a PMOS
+       reference put 4.3 V on its own devices). The integrator must disable the pump and wait before removing VDD.
+     - Bench power_down: VDD falls to 0 in 1 us with the pump running, every MOS scanned, at the three corners.
+   * - The sign-off took 87 minutes, most of it in pumped transients whose plate edges cost about 100 time points.
+     - serious (CI)
+     - Partly. The balance deck ramps WE over 1 us, the stress decks run three at a time, each command bench prints
+       its retries, and the mismatch fault moved to the short core row. The plate edges are not bounded: a
+       slew-limited predriver lost 7 to 34 points of efficiency and gave more time points.
+     - CPU and retries of every bench and corner in the README.
+   * - Idle current was not reported.
+     - moderate
+     - Bench supply (idle with the pump off and on) and the pulse bench (each phase), VDD and VDDL, from transients.
+     - README table at the three corners.
+   * - With the core drawn, the latches of the high domain no longer flipped: their nodes carried 140 to 160 fF of
+       extracted wiring against about 20 fF in the schematic, and the source driver's latch node, brought out into
+       the core, carried 161 fF.
+     - serious
+     - Each coupling capacitor is placed next to its latch and inner nets get short spines (30 to 75 fF). The
+       driver keeps its latch node inside and drives the wire from an inverter.
+     - Stress, pulse and balance runs on the extracted core.
+
+Review of the fourth changed plan
+---------------------------------
+
+The changes above, the drawn core and the detector were reviewed against the specification by one reader who had no
+part in them and who read only the specification and the changed plan, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - VDD lost in mid-pulse at fast: VPUMP is still 5.5 V after 1 us. To keep VPUMP - VDD under 3.9 V the rail
+       must fall at 3.6 V/us, about 1.2 mA from 330 pF, while the divider and VDDF feed draw about 20 uA.
+     - serious
+     - Open, on the pending list. The proposed clamp from VPUMP through a two-high NMOS, tripped by a divider tap
+       against VDD, is not built.
+     - Bench power_down, to be extended to slow and to 100 ns falls.
+   * - The sequencer clock stops in mid-phase: SINK_EN and CE_HIGH stay high, the double layer charges to the
+       compliance limit in about 15 us, and about 0.5 uA then flows through the faradaic path until the clock
+       returns.
+     - serious
+     - Open, on the pending list. A clock-loss detector in the VDD domain that drives the rest devices after about
+       2 us without an edge is proposed and not built.
+     - A whole-macro run with the clock stopped high and low in each phase.
+   * - CE forced to 7.2 V while the CE low stack conducts, with its follower cleared: by the reader's estimate of
+       the stack's strength, CE sits near 5 V and the top device holds 4.17 V.
+     - serious
+     - None in the circuit. The stacks are 40/0.45 um, stronger than the reader assumed, and the stress bench forces
+       CE high across the anodic phase and the rest state at the three corners.
+     - Stress bench, CE forced high, every corner.
+   * - A forced edge of 72 V/us injects 15.6 uA through a 216 fF Miller capacitor, more than the bounded gate
+       drive, and could turn an off switch on or push an on gate past its rail.
+     - moderate
+     - None in the circuit. Each bounded pull-up has a strong opposite device (4 um on CE low, 1/1 um on the WE
+       short, 12 um on the CE high driver) that holds the gate against it.
+     - Stress bench, forcing across every state change, every corner.
+   * - The WE source keeper shield's drain can sit 0.53 V above VDD at 85 C by subthreshold offset, 4.1 V from the
+       grounded gate of the off command device.
+     - moderate
+     - None in the circuit. The stress bench scans that device with WE forced in the off and anodic states.
+     - Stress bench at fast.
+   * - A CODE or TRIM write during a pulse reaches the DAC at once: a change from 15 to 1 in the gap leaves
+       2.8 nC; a start while busy is undefined.
+     - moderate
+     - Open, for the sequencer work: CODE and TRIM captured at start and held to the pins until the short.
+     - The self-checking sequencer bench, not built yet.
+   * - The detector's release level at the worst corner is 35 mV under the 1.08 V minimum of VDDL, with no mismatch
+       counted; 3 sigma of its small sense pair could take the rest away.
+     - moderate
+     - Open, on the pending list: a mismatch run of the detector is not done.
+     - A 20-seed run of the detector and one shifter at ss, -20 C, 3.6 V.
+   * - A pumped pulse costs about 59,000 time points.
+     - note
+     - The pumped benches run in parallel; CPU a bench and corner is recorded.
+     - The CI run in the README.
+
+The reader worked through the compliance budget at slow (about 4.8 V cathodic and 4.65 V anodic), the pump start
+(about 1.3 us), supply power (about 1.3 mW), the CE high one-shot at the low end of the passives' spread, the
+off-state stack division and the coupling kicks into the drawn wiring, and found them sound, as well as a stopped
+pump clock, VDDL absent at power-up and an open electrode.
