@@ -1,8 +1,11 @@
-"""Joins the fingers that Magic extracts one by one into one device a finger group, as the schematic writes them.
+"""Joins the fingers that Magic extracts one by one into one device a finger group, as the schematic writes them,
+and moves each coupling capacitor under 1 fF to ground on both of its nets.
 Usage: merge_fingers.py EXTRACTED.spice > MERGED.spice
 
 Fingers join when their model, length, gate and bulk are equal and their two diffusions are the same pair of nets
-(either way round). Widths, areas and perimeters add up, and ng counts the fingers. Every other line is kept."""
+(either way round). Widths, areas and perimeters add up, and ng counts the fingers. The small coupling capacitors
+are four fifths of the count and 3% of the coupling, and they made a DC balance run 1.6 times as long.
+Every other line is kept."""
 
 import re
 import sys
@@ -11,6 +14,10 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 SIZE = re.compile(r"^([0-9.]+(?:e[-+]?\d+)?)([fpnum]?)$", re.I)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 ADDED = ("w", "ad", "as", "pd", "ps")
+
+
+GROUNDS = {"0", "vss"}
+SMALL = 1e-15
 
 
 class MergeError(Exception):
@@ -41,9 +48,22 @@ def device(line):
     return words[0], words[1], words[2], words[3], words[4], words[5], parameters
 
 
+def ground_small(line):
+    """A coupling capacitor under SMALL as one capacitor to ground on each net; any other line as it is."""
+    words = line.split()
+    if not words or not words[0].upper().startswith("C"):
+        return [line]
+    if len(words) != 4:
+        raise MergeError(f"a capacitor line of {len(words)} words: {line.strip()}")
+    name, first, second, size = words
+    if first in GROUNDS or second in GROUNDS or value(size) >= SMALL:
+        return [line]
+    return [f"{name}a {first} 0 {size}", f"{name}b {second} 0 {size}"]
+
+
 def merge(text):
     groups, order, out = {}, [], []
-    for line in text.splitlines():
+    for line in (piece for raw in text.splitlines() for piece in ground_small(raw)):
         found = device(line)
         if found is None:
             out.append(line)

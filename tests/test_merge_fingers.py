@@ -34,3 +34,18 @@ def test_garbled_lines_fail():
         merge_fingers.merge(HEAD + "X1 a g b vss sg13_hv_nmos l=2u\n")
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.merge(HEAD + "X1 a g b vss sg13_hv_nmos w=2u l=2u ng=2\n")
+
+
+def test_small_coupling_goes_to_ground_on_both_nets():
+    text = HEAD + "C1 a b 0.4f\nC2 a b 2.5f\nC3 c vss 0.2f\n.ends core\n"
+    merged = merge_fingers.merge(text).splitlines()
+    assert "C1a a 0 0.4f" in merged and "C1b b 0 0.4f" in merged
+    assert "C2 a b 2.5f" in merged and "C3 c vss 0.2f" in merged
+    assert not any(line.startswith("C1 ") for line in merged)
+
+
+def test_garbled_capacitors_fail():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(HEAD + "C1 a b\n")
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(HEAD + "C1 a b 0.4q\n")
