@@ -71,7 +71,8 @@ resistors as two of 20 um.
 Results
 -------
 
-The figures were measured on build/core.gds as built by the layout script committed with this page.
+The figures were measured on build/core.gds as built by the layout script committed with this page, after the
+bridge repairs.
 
 .. list-table::
    :header-rows: 1
@@ -80,43 +81,41 @@ The figures were measured on build/core.gds as built by the layout script commit
    * - Check
      - Result
    * - Size
-     - 426.6 um x 546.0 um, 0.233 mm2
-   * - DRC, the kit's KLayout deck (run_drc.py, one thread, density rules off)
-     - no violation, 130 s of CPU
-   * - DRC and LVS through signoff (`signoff run ... --only drc,lvs`)
-     - both pass, 13 s and 5 s
-   * - LVS against cells/core.spice without its cwire lines
-     - 144 devices and 29 ports match
+     - 474.8 um x 583.0 um, 0.277 mm2
+   * - DRC, the kit's KLayout deck through signoff (`signoff run signoff/core.toml --only drc,lvs,pex`)
+     - no violation; density and antenna rules are not run
+   * - LVS through signoff, against cells/core.spice and the four block files
+     - match
+   * - Extraction
+     - Magic, capacitance only, through `signoff extract layout/extract.toml core`; scripts/merge_fingers.py joins the
+       785 extracted MOS into 130 devices as the schematic writes them and moves the 1,313 coupling capacitors
+       under 1 fF (3% of the coupling) to ground on both nets. signoff's pex check holds that netlist to the
+       schematic and to Magic's capacitance.
 
-LVS is run against a copy of cells/core.spice with its estimated wire capacitors removed, because signoff refuses
-ideal elements. signoff/core.toml names cells/core.spice itself, so its LVS fails until those lines are removed
-there.
+The latch nodes of the bridge's high domain must carry little wiring, because coupling capacitors of 150 to
+290 fF flip them. Each coupling capacitor is therefore placed next to its latch in the high-domain row, and a net
+that is not a port and has lanes in more than one channel gets a short spine just past its rightmost strap
+instead of one at the right-hand side. The latch nodes then carry 30 to 75 fF of extracted wiring; spread over
+the row they carried 140 to 160 fF, and the kicks did not flip them.
 
-Magic's extraction (capacitance only, `signoff extract`) gives these wiring loads, summed over every coupling
-capacitor of the net, against the estimates that cells/core.spice carries.
+Extracted wiring of a few inner nets of the core (all couplings summed):
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 40 30 30
 
    * - Net
-     - Estimate in cells/core.spice
-     - Extracted wiring, all couplings
+     - Estimate before the layout
+     - Extracted
    * - sink
      - 60 fF
-     - 178 fF
+     - 70 fF
    * - src
      - 60 fF
-     - 363 fF
+     - 134 fF
    * - copy
      - 60 fF
-     - 172 fF
+     - 40 fF
    * - highest
      - 60 fF
-     - 521 fF
-   * - vmid_follow
-     - 40 fF
-     - 240 fF
-   * - vdd_follow
-     - 40 fF
-     - 378 fF
+     - 320 fF
