@@ -81,9 +81,9 @@ rise after VDD and fall before it.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45 with
-its d_cosim Icarus shim, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff run`
-whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure is on the
-list of open items in signoff/pending.
+its d_cosim Icarus shim, Icarus Verilog, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
+run of `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
+failure is on the list of open items in signoff/pending.
 
 On a fresh machine, the first command runs the main job, the whole macro through one full-scale pulse at the
 typical corner with its production trim, and prints its figures. The second passes the tests of the measurement
@@ -92,16 +92,21 @@ scripts.
     make pulse
     make test
 
-`make signoff` runs the whole sign-off, which is what CI runs (.ci/run).
+`make signoff` runs the whole sign-off of both configurations, which is what CI runs (.ci/run, which also installs
+the Debian packages and Python packages that it uses). `make layout` draws build/core.gds, and `make all` also
+extracts it. `make trim` runs the production trim at the five process corners and writes doc/trim_results.rst.
+`make crossings` runs every block bench at the three corners and at the crossings of the specification's ranges
+and writes doc/crossing_results.rst. Neither runs in CI.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; core.spice and stimulator.spice wire them up |
+| layout/ | the layout script of the core, its picture script and the configuration that extracts it |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | plain decks of the compliance and startup benches, and block benches under benches/blocks |
-| scripts/ | the command benches (pulse, stress, mismatch, startup) and the measurement code they share |
-| tests/ | tests of the measurement code |
-| signoff/ | the sign-off configuration, the copied specification limits and the list of open items |
-| doc/ | design review, design failures |
+| benches/ | plain decks of the compliance and startup benches, the production trim configuration, and the block benches with their own configuration under benches/blocks |
+| scripts/ | the command benches (pulse, stress, mismatch, startup, supply, power_down, core, trim), the measurement code they share, the finger merge of the extraction and the results table generator |
+| tests/ | tests of the measurement code; tests/faults holds the planted faults |
+| signoff/ | the two sign-off configurations, the copied specification limits and the list of open items |
+| doc/ | architecture, design review, design failures, layout, trim and crossing records |
