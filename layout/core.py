@@ -51,6 +51,16 @@ def lane_half(net):
     return 600 if net in HEAVY else 100
 
 
+# the enables come from weak level shifter loads in complementary pairs, and 150 fF between a pair's adjacent
+# tracks pulled a rising enable below ground as its partner fell, so logic tracks and spines keep wide gaps
+def lane_gap(net):
+    return 1500 if net in LOGIC else 300
+
+
+def spine_gap(net):
+    return 2400 if net in LOGIC else 600
+
+
 def crossing(cell, name, x, y, net):
     for dy in ((-210, 210) if net in HEAVY else (0,)):
         square(cell, name, x, y + dy, 95)
@@ -232,10 +242,10 @@ def stack_rows(rows, block_cells):
         lane = y + 1000
         for net in up:
             lanes["up", net] = lane + lane_half(net)
-            lane += 2 * lane_half(net) + 300
+            lane += 2 * lane_half(net) + lane_gap(net)
         lane += 600 if up and down else 0
         for net in down:
-            step = max(2 * lane_half(net) + 300, 1500 if plates else 0)
+            step = max(2 * lane_half(net) + lane_gap(net), 1500 if plates else 0)
             lanes["down", net] = lane + step // 2
             lane += step
         base = lane + (2500 if plates else 1000)
@@ -311,7 +321,7 @@ def wire(core, stops, width, height, ports):
             spines[net] = x
         elif len(lanes[net]) > 1 or net in ports:
             spines[net] = spine_x + spine_half[net]
-            spine_x += 2 * spine_half[net] + 600
+            spine_x += 2 * spine_half[net] + spine_gap(net)
     for net, by_lane in lanes.items():
         for stop, xs in by_lane.items():
             right = spines.get(net, max(xs)) + spine_half[net] + 100
@@ -329,7 +339,7 @@ def wire(core, stops, width, height, ports):
     for net in ports:
         if net not in spines:
             spines[net] = spine_x + spine_half[net]
-            spine_x += 2 * spine_half[net] + 600
+            spine_x += 2 * spine_half[net] + spine_gap(net)
         x = spines[net]
         if net in lanes:
             rect(core, "m4", x - spine_half[net], max(lanes[net]) - 145, x + spine_half[net], top + 145)
