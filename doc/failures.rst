@@ -202,6 +202,35 @@ Extracted fingers
   perimeters and ng set to their count, as the schematic writes them. signoff holds that netlist to the schematic
   and to Magic's capacitance.
 
+Latches of the high domain not flipped in the drawn core
+  On the first extraction of the repaired bridge none of the latches kicked by coupling capacitors flipped (the WE
+  sink latch stayed off through the cathodic phase, so its follower never engaged, and the stress bench gave
+  6.03 V at typical). Their nodes carried 140 to 160 fF of wiring, because each coupling capacitor sat in a
+  capacitor row and its net ran through a spine at the right-hand side of the core. The capacitors now sit next to
+  their latches, and inner nets with lanes in more than one channel get a short spine just past their rightmost
+  strap. The latch nodes then carry 30 to 75 fF.
+
+Complementary enables coupled in the core's wiring
+  With the latches placed, the stress bench still gave 4.72 V at typical. The tracks of each enable and its
+  complement ran side by side over the whole core with 150 fF between them, so when a shifter's strong pull-down
+  dropped one of them, it pulled its partner, held up only by the shifter's weak PMOS load, 0.57 V below ground
+  (4.17 V on that load and on the devices gated by the enable). Logic tracks and spines now keep gaps of 1.5 and
+  2.4 um, and the pair couples 31 fF.
+
+Slow plate edges cost pump efficiency
+  A slew-limited predriver was tried to cut the time points of the pump's edges. On the pump block bench at typical
+  the efficiency fell from 77.2% at the present edges (about 8 V/ns) to 70.1%, 64.8% and 42.8% at 4.6, 3.8 and
+  1 V/ns, because both switches of one side conduct while the top plates cross, and the whole macro needed 20,000
+  to 20,600 time points for the first 16 us of a pulse against 16,400 with the hard drivers. The predriver was not
+  kept.
+
+Bridge repairs that did not hold
+  A WE short follower with no command device let the middle node creep to 3.93 V while WE was high. A 0.5/2 um
+  pull-down on the CE low switch gate let CE kick that gate to -0.94 V at the gap edge, and a 0.5/2 um pull-down on
+  the WE short switch gate gave 3.94 V there, hence 4 um and 1/1 um. Clamping the sink latch to VMID left its
+  other node 1.1 V above HR, and 150 fF kicks flipped it too slowly (5.2 V on the sink stack at the cathodic start
+  with WE forced high).
+
 Benches
 -------
 
