@@ -7,6 +7,7 @@ import decks
 import measure
 import rawfile
 import spicerun
+import trim
 
 CATHODIC = (4.1e-6, 8.0e-6)
 ANODIC = (8.1e-6, 12.0e-6)
@@ -62,3 +63,19 @@ def currents(setup, folder, code, trim, conditions):
     sink = -measure.mean(time, current, CATHODIC[1] - SETTLED, CATHODIC[1])
     source = measure.mean(time, current, ANODIC[1] - SETTLED, ANODIC[1])
     return sink, source, seconds
+
+
+def dc_trim(setup, folder, code, conditions):
+    """The trim code whose sink best balances the source at this code, by bisection, as (trim code, {trim code:
+    (sink, source)} of every run, CPU seconds)."""
+    runs, cpu = {}, 0.0
+
+    def excess(trim_code):
+        nonlocal cpu
+        sink, source, seconds = currents(setup, Path(folder) / f"trim{trim_code:+d}", code, trim_code, conditions)
+        cpu += seconds
+        runs[trim_code] = (sink, source)
+        return sink - source
+
+    found, _ = trim.bisect(excess)
+    return found, runs, cpu

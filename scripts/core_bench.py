@@ -26,15 +26,7 @@ def main():
     netlist.write_text("".join(f'.include "{root}/cells/{cell}.spice"\n' for cell in OTHER_CELLS))
     setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(root),
              "others": str(netlist)}
-    cpu = 0.0
-
-    def excess(code):
-        nonlocal cpu
-        sink, source, seconds = balance.currents(setup, folder / f"trim{code:+d}", CODE, code, TRIM_CONDITIONS)
-        cpu += seconds
-        return sink - source
-
-    code, _ = trim.bisect(excess)
+    code, _, cpu = balance.dc_trim(setup, folder, CODE, TRIM_CONDITIONS)
     sink, source, seconds = balance.currents(setup, folder / "corner", CODE, code, ())
     cpu += seconds
     print(f"trim_code = {code}")

@@ -20,15 +20,7 @@ def main():
     setup = spicerun.environment()
     folder = Path(setup["SIGNOFF_DIR"])
     setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(Path.cwd())}
-    cpu = 0.0
-
-    def excess(code):
-        nonlocal cpu
-        sink, source, seconds = balance.currents(setup, folder / f"trim{code:+d}", CODE, code, TRIM_CONDITIONS)
-        cpu += seconds
-        return sink - source
-
-    code, _ = trim.bisect(excess)
+    code, _, cpu = balance.dc_trim(setup, folder, CODE, TRIM_CONDITIONS)
     results = {}
     for name, value in (("trimmed", code), ("untrimmed", 0)):
         sink, source, seconds = balance.currents(setup, folder / name, CODE, value, ())

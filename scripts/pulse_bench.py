@@ -98,19 +98,14 @@ def main():
     cpu = 0.0
 
     # dc trim at 27 C and 3.3 V
-    steps = {}
-
-    def excess(code):
-        nonlocal cpu
-        sink, source, seconds = balance.currents(setup, setup["folder"] / f"trim{code:+d}", CODE, code, TRIM_CONDITIONS)
-        cpu += seconds
-        steps[code] = (sink, source)
-        return sink - source
-
-    dc_code, _ = trim.bisect(excess)
+    dc_code, steps, seconds = balance.dc_trim(setup, setup["folder"], CODE, TRIM_CONDITIONS)
+    cpu += seconds
     neighbour = dc_code + 1 if dc_code < trim.HIGH else dc_code - 1
     if neighbour not in steps:
-        excess(neighbour)
+        sink, source, seconds = balance.currents(setup, setup["folder"] / f"trim{neighbour:+d}", CODE, neighbour,
+                                                 TRIM_CONDITIONS)
+        cpu += seconds
+        steps[neighbour] = (sink, source)
     step_charge = abs(steps[neighbour][0] - steps[dc_code][0]) * PHASE
 
     # charge-based correction

@@ -32,15 +32,7 @@ def main():
     folder = Path(setup["SIGNOFF_DIR"])
     root = Path.cwd()
     setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(root)}
-    cpu = 0.0
-
-    def excess(code):
-        nonlocal cpu
-        sink, source, seconds = balance.currents(setup, folder / f"trim{code:+d}", CODE, code, TRIM_CONDITIONS)
-        cpu += seconds
-        return sink - source
-
-    code, _ = trim.bisect(excess)
+    code, _, cpu = balance.dc_trim(setup, folder, CODE, TRIM_CONDITIONS)
     print(f"trim_code = {code}")
 
     held = {}

@@ -70,3 +70,17 @@ def test_code_bits_wait_for_the_logic_supply():
     text = decks.static_word(1, 0)
     assert f"vcode0 code0_source 0 pwl(0 0 {decks.LOADED:g} 0" in text
     assert "vcode1 code1_source 0 0\n" in text
+
+
+def test_dc_trim_finds_the_balancing_code_and_keeps_every_run(monkeypatch):
+    import balance
+
+    def currents(setup, folder, code, trim_code, conditions):
+        return 150e-6 * (1 + 0.005 * (trim_code - 2)), 150e-6, 10.0
+
+    monkeypatch.setattr(balance, "currents", currents)
+    found, runs, cpu = balance.dc_trim({}, "unused", 15, ())
+    assert found == 2
+    assert runs[2] == (150e-6, 150e-6)
+    assert cpu == 10.0 * len(runs)
+    assert -8 in runs and 7 in runs
