@@ -36,8 +36,8 @@ Xsink_push_on_p sink_push_on sink_enb vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1   
 Xsink_push_on_n sink_push_on sink_enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ kick edge in about 2 ns
 Xsink_push_off_p sink_push_off sink_en vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1   $ kick edge in about 2 ns
 Xsink_push_off_n sink_push_off sink_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ kick edge in about 2 ns
-Xsink_kick_on sink_push_on sink_on cap_cmim w=14u l=14u   $ 290 fF, flips the latch on a 20 ns edge
-Xsink_kick_off sink_push_off sink_off cap_cmim w=14u l=14u   $ 290 fF
+Xsink_kick_on sink_push_on sink_on cap_cmim w=18u l=18u   $ 480 fF, flips the latch against up to 80 fF of wiring
+Xsink_kick_off sink_push_off sink_off cap_cmim w=18u l=18u   $ 480 fF
 Xsink_on_p sink_on sink_off hr hr sg13_hv_pmos w=0.5u l=10u ng=1   $ weakest, skews to off
 Xsink_on_n sink_on sink_off vmid vss sg13_hv_nmos w=0.5u l=6u ng=1   $ off side strong
 Xsink_off_p sink_off sink_on hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ off side strong
@@ -73,9 +73,14 @@ Xmiller_short we short_gate cap_cmim w=12u l=12u   $ 216 fF, we edge near 40 V/u
 
 * short enable in the high domain, a copy of the sink latch
 * the short only closes and opens with vpump at its level, so this latch keeps the full kick, which the follower
-* needs within a few ns of the enable
-Xshort_kick_on we_low short_on cap_cmim w=14u l=14u   $ 290 fF, flips the latch on a 20 ns edge
-Xshort_kick_off we_lowb short_off cap_cmim w=14u l=14u   $ 290 fF
+* needs within a few ns of the enable. inverters on vdd give the kick a sharp edge, because the shifter's weak
+* pull-up slowed it enough on the drawn wiring that the switch conducted before the follower engaged
+Xshort_push_on_p short_push_on we_lowb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ kick edge in about 2 ns
+Xshort_push_on_n short_push_on we_lowb vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ kick edge in about 2 ns
+Xshort_push_off_p short_push_off we_low vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ kick edge in about 2 ns
+Xshort_push_off_n short_push_off we_low vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ kick edge in about 2 ns
+Xshort_kick_on short_push_on short_on cap_cmim w=18u l=18u   $ 480 fF, flips the latch against up to 80 fF of wiring
+Xshort_kick_off short_push_off short_off cap_cmim w=18u l=18u   $ 480 fF
 Xshort_on_p short_on short_off hr hr sg13_hv_pmos w=0.5u l=10u ng=1   $ weakest, skews to off
 Xshort_on_n short_on short_off vmid vss sg13_hv_nmos w=0.5u l=6u ng=1   $ off side strong
 Xshort_off_p short_off short_on hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ off side strong
@@ -109,7 +114,9 @@ Xmiller_low ce celow_gate cap_cmim w=12u l=12u   $ 216 fF, ce edge near 40 V/us 
 * ce low edge in the high domain
 * set by the rising enable and cleared once ce is below the reference, so a forced ce later finds the stack in triode.
 * only the on side is coupled, so a falling enable on a cleared latch is held by the clear device instead of overshooting.
-Xcelow_kick ce_low celow_on cap_cmim w=10u l=10u   $ 150 fF, small so the clear device can absorb a falling edge
+Xcelow_push_p celow_push ce_lowb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ sharp kick edge, as for the short
+Xcelow_push_n celow_push ce_lowb vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ sharp kick edge, as for the short
+Xcelow_kick celow_push celow_on cap_cmim w=13u l=13u   $ 250 fF, small so the clear device can absorb a falling edge
 Xcelow_on_p celow_on celow_off hr hr sg13_hv_pmos w=0.5u l=4u ng=1   $ weak, the edge must overcome it
 Xcelow_on_n celow_on celow_off vmid vss sg13_hv_nmos w=0.5u l=4u ng=1   $ weak
 Xcelow_off_p celow_off celow_on hr hr sg13_hv_pmos w=0.5u l=4u ng=1   $ weak

@@ -552,21 +552,27 @@ miller_short         c we               short_gate     12
 row 2: high domain
 sink_push_on_p       p sink_push_on     sink_enb       vmid             vmid          2   0.4   1
 sink_push_on_n       n sink_push_on     sink_enb       vss              vss           1  0.45   1
-sink_kick_on         c sink_push_on     sink_on        14
+sink_kick_on         c sink_push_on     sink_on        18
 sink_on_p            p sink_on          sink_off       hr               hr          0.5    10   1
 sink_on_n            n sink_on          sink_off       vmid             vss         0.5     6   1
 sink_off_n           n sink_off         sink_on        vmid             vss         0.5    10   1
 sink_off_p           p sink_off         sink_on        hr               hr          0.5     6   1
-sink_kick_off        c sink_push_off    sink_off       14
+sink_kick_off        c sink_push_off    sink_off       18
 sink_push_off_n      n sink_push_off    sink_en        vss              vss           1  0.45   1
 sink_push_off_p      p sink_push_off    sink_en        vmid             vmid          2   0.4   1
-short_kick_on        c we_low           short_on       14
+short_push_on_p      p short_push_on    we_lowb        vdd              vdd           2   0.4   1
+short_push_on_n      n short_push_on    we_lowb        vss              vss           1  0.45   1
+short_kick_on        c short_push_on    short_on       18
 short_on_p           p short_on         short_off      hr               hr          0.5    10   1
 short_on_n           n short_on         short_off      vmid             vss         0.5     6   1
 short_off_n          n short_off        short_on       vmid             vss         0.5    10   1
 short_off_p          p short_off        short_on       hr               hr          0.5     6   1
-short_kick_off       c we_lowb          short_off      14
-celow_kick           c ce_low           celow_on       10
+short_kick_off       c short_push_off   short_off      18
+short_push_off_n     n short_push_off   we_low         vss              vss           1  0.45   1
+short_push_off_p     p short_push_off   we_low         vdd              vdd           2   0.4   1
+celow_push_p         p celow_push       ce_lowb        vdd              vdd           2   0.4   1
+celow_push_n         n celow_push       ce_lowb        vss              vss           1  0.45   1
+celow_kick           c celow_push       celow_on       13
 celow_on_p           p celow_on         celow_off      hr               hr          0.5     4   1
 celow_on_n           n celow_on         celow_off      vmid             vss         0.5     4   1
 celow_clear          n celow_on         below_hi_ce    vmid             vss           4  0.45   1
