@@ -25,41 +25,75 @@ on the logic supply.
 
 ## Results
 
-The figures below come from the schematic (every block on transistors, estimated wire loads, no layout yet), from
-the one run of .ci/run on a clean clone of commit cdf3cfb with an empty HOME, on 8 cores. Signoff took 5,217 s and
-ended SIGNOFF OPEN. The later commits change documents and tests only.
+The figures below come from the one run of .ci/run on a clean clone of commit 2d91334 with an empty HOME, on 8
+cores, with the core drawn and extracted (Magic, capacitance only, fingers joined and coupling under 1 fF moved to
+ground) and every other block on schematic transistors with estimated wire loads. The run took 4,111 s (68.5 minutes; the configuration of the core took 688 s beside it), and the
+two configurations ended SIGNOFF PASS (core) and SIGNOFF OPEN (stimulator, 10 of 17 items passed, every failure on the list of open items). The later commits change documents, open items and the time limits of the
+trim and block configurations, which CI does not run. The schematic column repeats the CI run on commit cdf3cfb,
+before the bridge repairs and the drawn core, for comparison only.
 
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| Phase charge error, whole macro (pulse) | at most 5% | 0.60% | 0.26% | 1.15% |
-| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA | 150.3 uA | 151.2 uA |
-| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.188% | 0.051% | 0.322% |
-| Supply power, worse phase (pulse) | at most 3.2 mW | 1.76 mW | 1.54 mW | 2.00 mW |
-| Pump efficiency (pulse) | at least 65% (stretch) | 77.3% | 78.5% | 75.9% |
-| Trim code found (pulse) | | 0 | 0 | 0 |
-| Cathodic compliance (compliance) | at least 4.5 V | 6.11 V | 5.49 V | 6.68 V |
-| Anodic compliance (compliance) | at least 4.5 V | 6.04 V | 5.48 V | 6.61 V |
-| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.38% worst, 1.86% untrimmed | |
-| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 3.78 V | 3.99 V, open | 3.81 V |
-| Pump rise to 90% (startup) | at most 5 us | 1.58 us | 1.81 us | 1.36 us |
-| Stray charge up to the first phase (startup) | at most 3 pC | 0.16 pC | 0.13 pC | 0.21 pC |
+| Row | Limit | Typical | Slow | Fast | Schematic, cdf3cfb (typ / slow / fast) |
+|---|---|---|---|---|---|
+| Phase charge error, whole macro (pulse) | at most 5% | 0.67% | 0.36% | 1.21% | 0.60 / 0.26 / 1.15% |
+| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA | 150.3 uA | 151.2 uA | 150.5 / 150.3 / 151.2 uA |
+| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.060% | 0.050% | 0.159% | 0.188 / 0.051 / 0.322% |
+| Supply power, worse phase (pulse) | at most 3.2 mW | 1.76 mW | 1.54 mW | 2.00 mW | 1.76 / 1.54 / 2.00 mW |
+| Pump efficiency (pulse) | at least 65% (stretch) | 77.3% | 78.5% | 75.9% | 77.3 / 78.5 / 75.9% |
+| Cathodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.68 V | 6.11 / 5.49 / 6.68 V |
+| Anodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.61 V | 6.04 / 5.48 / 6.61 V |
+| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 4.66 V, open | 4.74 V, open | 4.58 V, open | see below |
+| Pump rise to 90% (startup) | at most 5 us | 1.60 us | 1.83 us | 1.38 us | 1.58 / 1.81 / 1.36 us |
+| Stray charge up to the first phase (startup) | at most 3 pC | 0.33 pC | 0.39 pC | 0.27 pC | 0.16 / 0.13 / 0.21 pC |
+| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.47% worst, 2.30% untrimmed | | 0.38% worst |
+| Sink current of the core after the DC trim (core) | 142.5 to 157.5 uA | 150.5 uA | 150.3 uA | 151.1 uA | |
 
-The overstress row is open at slow. With WE forced low through 1 kohm, the bridge's WE source stacked PMOS sees
-3.99 V from drain to well for about 10 ns after SOURCE_EN falls, because the source mirror keeps charging src
-until its high-side driver has turned it off. At typical and fast the worst device is the output load of the
-SINK_EN level shifter in the gap (3.78 and 3.81 V). The scan covers all 329 MOS of the macro at a 2 ns step.
+The overstress row is open on the extracted core. With the electrodes open or an electrode forced high, some of the
+bridge's followers engage late at a state change on the drawn wiring, and a keeper or sensing device sees 4.3 to
+4.7 V for a few ns. The first repaired bridge gave 3.815, 3.836 and 3.854 V at typical, slow and fast on the schematic (`signoff sim
+... stress` before the layout; the later changes for the drawn wiring were not run on the schematic), so the fault
+lies in the timing of the followers on the drawn wiring. The
+three attempts on it are recorded in doc/failures.rst, and the row stays on the list of open items.
 
-At slow the twenty mismatch seeds trimmed to within 0.38%, from up to 1.86% untrimmed, with trim codes from -3 to
-+2. After 200 us of idle with the pump off the startup bench left VPUMP at 2.93 V and VMID at 1.46 V at typical.
-The bottom-plate load of 0.75 pF on each flying capacitor takes about 80 uW at 3.3 V by arithmetic, which
-accounts for the drop of pump efficiency from the 82.3% of the previous CI run at typical.
+The drawn core is clean in the kit's DRC deck, matches in LVS, and measures 565.2 um x 620.5 um (0.351 mm2) (doc/layout.rst, doc/core.png).
+Its configuration (signoff/core.toml) ended SIGNOFF PASS, with its three planted faults caught: a DAC cell of the
+wrong size and a DAC cell steered with the wrong polarity, both by the core's full-scale row, and a mirror dummy
+tied to a live net, by LVS.
 
-The pulse bench took 1,383 s of CPU at typical, 1,412 s at fast and 3,078 s at slow, each with its trim (six or
-seven DC balance runs, one pulse on the held rail and one pulse with the pump working). The stress bench took
-1,313, 1,283 and 3,049 s and the startup bench 1,277, 1,272 and 2,908 s. Runs that stop with a time step too
-small are repeated under the next integration setting. In this run that happened to the DC balance runs of the
-trim at fast and of the mismatch seeds (up to eight times for one seed, whose bench then took 779 s) and to the
-compliance decks at typical and slow. Every bench gave its figures at every corner.
+Supply current at full scale, extracted core. The phases come from the pulse bench of the CI run. The idle states
+come from the supply bench run by `signoff sim signoff/stimulator.toml supply` on commit 7699e89, whose cells equal
+those of 2d91334, because the whole sign-off does not run a bench that no row uses. VDDL draws 0.05 to 0.09 uA in
+every state.
+
+| State | Typical | Slow | Fast |
+|---|---|---|---|
+| Idle, pump off, shorts on (VDD / VDDL) | 48.9 uA / 0.07 uA | 46.9 uA / 0.05 uA | 51.6 uA / 0.09 uA |
+| Idle, pump on (VDD / VDDL) | 237.9 uA / 0.07 uA | 220.5 uA / 0.05 uA | 258.6 uA / 0.09 uA |
+| Cathodic phase (VDD) | 480 uA | 460 uA | 504 uA |
+| Gap (VDD) | 252 uA | 235 uA | 272 uA |
+| Anodic phase (VDD) | 534 uA | 515 uA | 557 uA |
+
+An implant idles more than 99% of the time, so the idle current with the pump off sets the average drain. Most of
+it is the DAC's full-scale cells, which stay on into the sink mirror's input, and the reference side. The midrail
+divider and the VDDF feed add about 10 uA while VPUMP is up, and the VDDL detector 1.2 to 2.8 uA. A power-down mode
+is later work.
+
+CPU seconds of each bench and corner in the CI run (retries, the runs repeated after a time step too small, in
+parentheses). During its first 35 minutes the trim and block configurations ran beside it at the lowest priority,
+and during its last 8 minutes the supply and power_down benches, so its wall time is an upper bound. It is over the
+60-minute target, because each pumped bench at slow takes 34 to 48 minutes of CPU.
+
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| pulse | 1,016 (0) | 2,588 (2) | 1,003 (0) |
+| compliance | 597 (0) | 2,278 (2) | 583 (1) |
+| stress, six decks three at a time | 1,258 (0) | 2,854 (1) | 1,123 (1) |
+| startup | 835 (0) | 2,061 (0) | 759 (0) |
+| core (signoff/core.toml) | 110 (0) | 182 (3) | 106 (0) |
+| supply (signoff sim, commit 7699e89) | 188 (0) | 507 (0) | 196 (0) |
+| power_down (signoff sim, commit 7699e89) | 87 (0) | 245 (0) | 88 (0) |
+
+The mismatch bench ran 20 seeds at slow, 5,311 s of CPU in all (180 to 612 s a seed, 41 retries), with trim codes from -4 to +2. Loss of VDD (bench power_down, VDD to 0 in 1 us with the pump
+running) left VPUMP at 5.13, 4.42 and 5.50 V 1 us after VDD began to fall, and 4.01, 3.75 and 4.13 V after 10 us, at typical, slow and fast, with up to 5.10, 4.42 and 5.47 V across a device (`signoff sim signoff/stimulator.toml power_down` on commit 7699e89, whose cells equal those of 2d91334; the whole sign-off does not run this bench, because no row uses it); no discharge circuit is built, and the item stays open.
 
 ## Pins
 
@@ -75,8 +109,9 @@ compliance decks at typical and slow. Every bench gave its figures at every corn
 | VPUMP | output | up to 2 x VDD | pump rail; the production trim holds it from the tester, so a pad on it must take 2 x VDD |
 | WE, CE | electrode | 0 to 2 x VDD | electrode pair |
 
-While VDDL is absent the level shifters hold every enable off and the WE and CE shorts on, so the logic supply may
-rise after VDD and fall before it.
+While VDDL is absent, or has sagged below 0.80 to 1.01 V, the level shifters hold every enable off and the WE and
+CE shorts on, so the logic supply may rise after VDD and fall before it. VDD must not fall while VPUMP is charged:
+disable the pump and wait about 40 us first.
 
 ## Use
 
