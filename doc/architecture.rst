@@ -115,8 +115,9 @@ VDDF holds its drain near VDD and it stays off while src sits above VDD. Each st
 and the WE short switch gate are driven through bounded currents with Miller capacitors from their electrode, so
 the electrode slews at 40 to 60 V/us at a phase edge.
 
-The latches of the high domain (VMID to HR) are flipped by coupling capacitors of 150 to 290 fF. The WE sink
-latch is kicked from two inverters on VMID, so its kick shrinks with a sagging rail. A kick only flips its latch
+The latches of the high domain (VMID to HR) are flipped by coupling capacitors of 250 to 480 fF, each driven by
+an inverter so that the kick has a sharp edge. The WE sink latch is kicked from two inverters on VMID, so its kick
+shrinks with a sagging rail; the WE short and CE low latches are kicked from inverters on VDD. A kick only flips its latch
 while the latch node carries little wiring, so in the drawn core each coupling capacitor sits next to its latch
 (30 to 75 fF of extracted wiring on the latch nodes). The high-side drivers keep their latch nodes inside the
 cell; the source mirror's off command, whose wire into the core carries about 160 fF, comes from an inverter on

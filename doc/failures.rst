@@ -217,6 +217,17 @@ Complementary enables coupled in the core's wiring
   (4.17 V on that load and on the devices gated by the enable). Logic tracks and spines now keep gaps of 1.5 and
   2.4 um, and the pair couples 31 fF.
 
+Followers late on the drawn wiring
+  With the latches placed and the enables spaced, the stress decks on the extracted core still gave 4.3 to 4.7 V
+  at typical: the WE short latch flipped about 50 ns later than on the schematic, so the switch conducted before
+  the follower held the middle node (4.72 V on the short keeper with the electrodes open). Its kick came straight
+  from the shifter output, whose weak pull-up charged the coupling capacitor and the wire slowly. The short and CE
+  low latches are now kicked from inverters on VDD and every kick capacitor is larger (480 fF for the sink and
+  short latches, 250 fF for CE low). That took the open-electrode short from 4.72 to 4.38 V, but the WE sink keeper
+  at the cathodic start with an electrode forced high (4.66 V) and the CE low sensing at the anodic start with the
+  electrodes open (4.33 V) did not move. The CI run on the extracted core gives 4.66, 4.74 and 4.58 V at typical,
+  slow and fast, and the row stays open after these three attempts.
+
 Slow plate edges cost pump efficiency
   A slew-limited predriver was tried to cut the time points of the pump's edges. On the pump block bench at typical
   the efficiency fell from 77.2% at the present edges (about 8 V/ns) to 70.1%, 64.8% and 42.8% at 4.6, 3.8 and
