@@ -219,7 +219,7 @@ Complementary enables coupled in the core's wiring
 
 Followers late on the drawn wiring
   With the latches placed and the enables spaced, the stress decks on the extracted core still gave 4.3 to 4.7 V
-  at typical: the WE short latch flipped about 50 ns later than on the schematic, so the switch conducted before
+  at typical: the WE short latch flipped about 20 ns later than on the schematic, so the switch conducted before
   the follower held the middle node (4.72 V on the short keeper with the electrodes open). Its kick came straight
   from the shifter output, whose weak pull-up charged the coupling capacitor and the wire slowly. The short and CE
   low latches are now kicked from inverters on VDD and every kick capacitor is larger (480 fF for the sink and
