@@ -51,11 +51,11 @@ signoff: setup all
 # production trim at every process corner, and the block benches at the crossings; neither runs in CI
 trim: setup all
 	signoff run benches/trim.toml -v > build/trim.log 2>&1 || true
-	$(PYTHON) scripts/results_table.py build/signoff/trim/report.json "make trim" > doc/trim_results.rst
+	$(PYTHON) scripts/results_table.py build/signoff/trim "make trim, commit $$(git rev-parse --short HEAD)" > doc/trim_results.rst
 
 crossings: setup all
 	signoff run benches/blocks/blocks.toml -v > build/crossings.log 2>&1 || true
-	$(PYTHON) scripts/results_table.py build/signoff/blocks/report.json "make crossings" > doc/crossing_results.rst
+	$(PYTHON) scripts/results_table.py build/signoff/blocks "make crossings, commit $$(git rev-parse --short HEAD)" > doc/crossing_results.rst
 
 clean:
 	rm -rf build
