@@ -28,8 +28,8 @@ on the logic supply.
 The figures below come from the one run of .ci/run on a clean clone of commit 2d91334 with an empty HOME, on 8
 cores, with the core drawn and extracted (Magic, capacitance only, fingers joined and coupling under 1 fF moved to
 ground) and every other block on schematic transistors with estimated wire loads. The run took 4,111 s (68.5 minutes; the configuration of the core took 688 s beside it), and the
-two configurations ended SIGNOFF PASS (core) and SIGNOFF OPEN (stimulator, 10 of 17 items passed, every failure on the list of open items). The later commits change documents, open items and the time limits of the
-trim and block configurations, which CI does not run. The schematic column repeats the CI run on commit cdf3cfb,
+two configurations ended SIGNOFF PASS (core) and SIGNOFF OPEN (stimulator, 10 of 17 items passed, every failure on the list of open items). The later commits change documents, open items, and the trim and crossing targets
+with their table generator and its tests; CI's sign-off runs none of them. The schematic column repeats the CI run on commit cdf3cfb,
 before the bridge repairs and the drawn core, for comparison only.
 
 | Row | Limit | Typical | Slow | Fast | Schematic, cdf3cfb (typ / slow / fast) |
@@ -91,6 +91,17 @@ and during its last 8 minutes the supply and power_down benches, so its wall tim
 | core (signoff/core.toml) | 110 (0) | 182 (3) | 106 (0) |
 | supply (signoff sim, commit 7699e89) | 188 (0) | 507 (0) | 196 (0) |
 | power_down (signoff sim, commit 7699e89) | 87 (0) | 245 (0) | 88 (0) |
+
+Production trim (`make trim` on commit 7699e89, whose cells equal those of 2d91334, extracted core): the code that
+nulls source against sink at 27 C and 3.3 V is 0 at every process corner (tt, ss, ff, sf, fs). Held from 3.0 to
+3.6 V and -20 to 85 C, the DC source-to-sink mismatch stays under 0.084%, and one pulse on the held rail at the
+worst condition gives a charge mismatch of at most 0.181% (doc/trim_results.rst).
+
+Crossings (`make crossings` on the same commit, every block on schematic transistors, at the three corners and at
+ff 3.0 V 85 C, ss with bcs passives, ff with wcs passives, sf and fs): every block row holds except the VDDL sag at
+ff, 3.0 V, 85 C, where the detector does not assert with VDDL held at 0.8 V (doc/crossing_results.rst, on the list
+of open items). The pump rises in 3.79 us at ff with wcs passives on its block bench, and the bridge's block-level
+compliance is at least 5.47 V.
 
 The mismatch bench ran 20 seeds at slow, 5,311 s of CPU in all (180 to 612 s a seed, 41 retries), with trim codes from -4 to +2. Loss of VDD (bench power_down, VDD to 0 in 1 us with the pump
 running) left VPUMP at 5.13, 4.42 and 5.50 V 1 us after VDD began to fall, and 4.01, 3.75 and 4.13 V after 10 us, at typical, slow and fast, with up to 5.10, 4.42 and 5.47 V across a device (`signoff sim signoff/stimulator.toml power_down` on commit 7699e89, whose cells equal those of 2d91334; the whole sign-off does not run this bench, because no row uses it); no discharge circuit is built, and the item stays open.
