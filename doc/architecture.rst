@@ -119,7 +119,7 @@ The latches of the high domain (VMID to HR) are flipped by coupling capacitors o
 an inverter so that the kick has a sharp edge. The WE sink latch is kicked from two inverters on VMID, so its kick
 shrinks with a sagging rail; the WE short and CE low latches are kicked from inverters on VDD. A kick only flips its latch
 while the latch node carries little wiring, so in the drawn core each coupling capacitor sits next to its latch
-(30 to 75 fF of extracted wiring on the latch nodes). The high-side drivers keep their latch nodes inside the
+(40 to 90 fF of extracted wiring on the latch nodes). The high-side drivers keep their latch nodes inside the
 cell; the source mirror's off command, whose wire into the core carries about 160 fF, comes from an inverter on
 the driver's other latch node.
 

@@ -308,7 +308,7 @@ fault cases. Each finding was mended in this round or stays on the pending list.
        extracted wiring against about 20 fF in the schematic, and the source driver's latch node, brought out into
        the core, carried 161 fF.
      - serious
-     - Each coupling capacitor is placed next to its latch and inner nets get short spines (30 to 75 fF). The
+     - Each coupling capacitor is placed next to its latch and inner nets get short spines (40 to 90 fF in the final layout). The
        driver keeps its latch node inside and drives the wire from an inverter.
      - Stress, pulse and balance runs on the extracted core.
 

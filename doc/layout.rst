@@ -71,8 +71,8 @@ resistors as two of 20 um.
 Results
 -------
 
-The figures were measured on build/core.gds as built by the layout script committed with this page, after the
-bridge repairs.
+The figures were measured on build/core.gds as built by the layout script of commit 2d91334, in the CI run of that
+commit (signoff/core.toml) and by `signoff extract` on the same build.
 
 .. list-table::
    :header-rows: 1
@@ -81,22 +81,24 @@ bridge repairs.
    * - Check
      - Result
    * - Size
-     - 474.8 um x 583.0 um, 0.277 mm2
+     - 565.2 um x 620.5 um, 0.351 mm2
    * - DRC, the kit's KLayout deck through signoff (`signoff run signoff/core.toml --only drc,lvs,pex`)
      - no violation; density and antenna rules are not run
    * - LVS through signoff, against cells/core.spice and the four block files
      - match
    * - Extraction
      - Magic, capacitance only, through `signoff extract layout/extract.toml core`; scripts/merge_fingers.py joins the
-       785 extracted MOS into 130 devices as the schematic writes them and moves the 1,313 coupling capacitors
-       under 1 fF (3% of the coupling) to ground on both nets. signoff's pex check holds that netlist to the
+       807 extracted MOS into 152 devices as the schematic writes them and moves the coupling capacitors under
+       1 fF (about 3% of the coupling) to ground on both nets. signoff's pex check holds that netlist to the
        schematic and to Magic's capacitance.
 
 The latch nodes of the bridge's high domain must carry little wiring, because coupling capacitors of 150 to
 290 fF flip them. Each coupling capacitor is therefore placed next to its latch in the high-domain row, and a net
 that is not a port and has lanes in more than one channel gets a short spine just past its rightmost strap
-instead of one at the right-hand side. The latch nodes then carry 30 to 75 fF of extracted wiring; spread over
-the row they carried 140 to 160 fF, and the kicks did not flip them.
+instead of one at the right-hand side. The latch nodes then carry 40 to 90 fF of extracted wiring; spread over
+the row they carried 140 to 160 fF, and the kicks did not flip them. The tracks and spines of the enables keep
+gaps of 1.5 and 2.4 um, because an enable and its complement side by side coupled 150 fF and pulled each other
+past the rails.
 
 Extracted wiring of a few inner nets of the core (all couplings summed):
 
@@ -109,13 +111,13 @@ Extracted wiring of a few inner nets of the core (all couplings summed):
      - Extracted
    * - sink
      - 60 fF
-     - 70 fF
+     - 75 fF
    * - src
      - 60 fF
-     - 134 fF
+     - 144 fF
    * - copy
      - 60 fF
-     - 40 fF
+     - 44 fF
    * - highest
      - 60 fF
-     - 320 fF
+     - 354 fF
