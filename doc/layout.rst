@@ -89,7 +89,7 @@ commit (signoff/core.toml) and by `signoff extract` on the same build.
    * - Extraction
      - Magic, capacitance only, through `signoff extract layout/extract.toml core`; scripts/merge_fingers.py joins the
        807 extracted MOS into 152 devices as the schematic writes them and moves the coupling capacitors under
-       1 fF (about 3% of the coupling) to ground on both nets. signoff's pex check holds that netlist to the
+       1 fF (about 4% of the coupling) to ground on both nets. signoff's pex check holds that netlist to the
        schematic and to Magic's capacitance.
 
 The latch nodes of the bridge's high domain must carry little wiring, because coupling capacitors of 150 to

@@ -4,7 +4,7 @@ Usage: merge_fingers.py EXTRACTED.spice > MERGED.spice
 
 Fingers join when their model, length, gate and bulk are equal and their two diffusions are the same pair of nets
 (either way round). Widths, areas and perimeters add up, and ng counts the fingers. The small coupling capacitors
-are four fifths of the count and 3% of the coupling, and they made a DC balance run 1.6 times as long.
+are about four fifths of the count and 3 to 4% of the coupling, and they made a DC balance run 1.6 times as long.
 Every other line is kept."""
 
 import re
