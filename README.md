@@ -104,7 +104,7 @@ ff, 3.0 V, 85 C, where the detector does not assert with VDDL held at 0.8 V (doc
 of open items). The pump rises in 3.79 us at ff with wcs passives on its block bench, and the bridge's block-level
 compliance is at least 5.47 V.
 
-The mismatch bench ran 20 seeds at slow, 5,311 s of CPU in all (180 to 612 s a seed, 41 retries), with trim codes from -4 to +2. Loss of VDD (bench power_down, VDD to 0 in 1 us with the pump
+The mismatch bench ran 20 seeds at slow on the extracted core, where the specification asks only for the schematic, 5,311 s of CPU in all (180 to 612 s a seed, 41 retries), with trim codes from -4 to +2. Loss of VDD (bench power_down, VDD to 0 in 1 us with the pump
 running) left VPUMP at 5.13, 4.42 and 5.50 V 1 us after VDD began to fall, and 4.01, 3.75 and 4.13 V after 10 us, at typical, slow and fast, with up to 5.10, 4.42 and 5.47 V across a device (`signoff sim signoff/stimulator.toml power_down` on commit 7699e89, whose cells equal those of 2d91334; the whole sign-off does not run this bench, because no row uses it); no discharge circuit is built, and the item stays open.
 
 ## Pins
