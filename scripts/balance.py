@@ -15,7 +15,7 @@ SETTLED = 1.0e-6
 WE_EDGE = 1.0e-6
 
 
-def deck(setup, code, trim, conditions):
+def deck(setup, code, trim_code, conditions):
     """setup holds header, netlist and root; conditions are the .temp and .param lines of the trim."""
     pins = {
         "pump_en": [(0, 1)],
@@ -32,7 +32,7 @@ def deck(setup, code, trim, conditions):
         "* source and sink balance",
         decks.head(setup["header"], setup["netlist"], setup["root"], conditions, setup.get("others")),
         decks.supplies(ramp=True),
-        decks.static_word(code, trim),
+        decks.static_word(code, trim_code),
         decks.clock(False),
         decks.static_pins(pins),
         decks.forced_rail(),
@@ -54,10 +54,10 @@ def deck(setup, code, trim, conditions):
     ])
 
 
-def currents(setup, folder, code, trim, conditions):
+def currents(setup, folder, code, trim_code, conditions):
     """(sink, source) currents in amperes, both positive when right."""
     folder = Path(folder)
-    log, seconds = spicerun.run(deck(setup, code, trim, conditions), folder, "balance")
+    log, seconds = spicerun.run(deck(setup, code, trim_code, conditions), folder, "balance")
     wave = rawfile.last(folder / "balance.raw")
     time, current = wave["time"], wave["i(vwe)"]
     sink = -measure.mean(time, current, CATHODIC[1] - SETTLED, CATHODIC[1])

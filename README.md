@@ -29,8 +29,8 @@ The figures below come from the one run of .ci/run on a clean clone of commit 2d
 cores, with the core drawn and extracted (Magic, capacitance only, fingers joined and coupling under 1 fF moved to
 ground) and every other block on schematic transistors with estimated wire loads. The run took 4,111 s (68.5 minutes; the configuration of the core took 688 s beside it), and the
 two configurations ended SIGNOFF PASS (core) and SIGNOFF OPEN (stimulator, 10 of 17 items passed, every failure on the list of open items). The later commits change documents, open items, the trim and crossing targets
-with their table generator and its tests, and how .ci/run keeps the log of a configuration whose sign-off fails;
-the benches, cells and layout are those of 2d91334. The schematic column repeats the CI run on commit cdf3cfb,
+with their table generator and its tests, how .ci/run keeps the log of a configuration whose sign-off fails, and a
+parameter name in the balance module; the cells, layout and bench decks are those of 2d91334. The schematic column repeats the CI run on commit cdf3cfb,
 before the bridge repairs and the drawn core, for comparison only.
 
 | Row | Limit | Typical | Slow | Fast | Schematic, cdf3cfb (typ / slow / fast) |
