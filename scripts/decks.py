@@ -63,13 +63,43 @@ def _loaded(level):
     return f"pwl(0 0 {LOADED:g} 0 {LOADED + 3e-9:g} {{vddl}})"
 
 
-def static_word(code, trim):
+def code_word(code):
     lines = []
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vcode{bit} code{bit}_source 0 {_loaded(level)}")
         lines.append(f"rcode{bit} code{bit}_source code{bit} 1k")
+    return "\n".join(lines)
+
+
+def trim_word(trim):
+    lines = []
     for bit, level in enumerate(trim_bits(trim)):
         lines.append(f"vtrim{bit} trim{bit}_source 0 {_loaded(level)}")
+        lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
+    return "\n".join(lines)
+
+
+def static_word(code, trim):
+    return code_word(code) + "\n" + trim_word(trim)
+
+
+def stepped_trim(trims, start, dwell):
+    """TRIM stepping through trims, the first loaded with the logic supply and each next one at start + k * dwell."""
+    trims = list(trims)
+    if not trims or not dwell > 0 or start <= LOADED:
+        raise ValueError(f"a trim staircase needs codes, a positive dwell and a start after {LOADED:g} s")
+    words = [trim_bits(trim) for trim in trims]
+    lines = []
+    for bit in range(4):
+        points = [(0, 0), (LOADED, words[0][bit])]
+        for step, word in enumerate(words[1:], start=1):
+            points.append((start + step * dwell, word[bit]))
+        text = []
+        for index, (moment, level) in enumerate(points):
+            if index:
+                text.append(f"{moment:g} {{{points[index - 1][1]}*vddl}}")
+            text.append(f"{moment + 3e-9 if index else 0:g} {{{level}*vddl}}")
+        lines.append(f"vtrim{bit} trim{bit}_source 0 pwl({' '.join(text)})")
         lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
     return "\n".join(lines)
 

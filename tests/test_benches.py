@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import compliance_bench
+import decks
 import pulse_bench
 import supply_bench
 import measure
@@ -326,7 +327,8 @@ def test_balance_deck_moves_we_over_a_microsecond_outside_the_windows():
 
     import balance
 
-    deck = balance.deck({"header": "h", "netlist": "n", "root": "/project"}, 15, 0, ())
+    deck = balance.deck({"header": "h", "netlist": "n", "root": "/project"}, decks.static_word(15, 0),
+                        balance.CATHODIC, balance.ANODIC, ())
     numbers = re.search(r"^vwe we_source 0 pwl\(([^)]*)\)", deck, re.M).group(1).split()
     times = [float(word) for word in numbers[0::2]]
     assert times[2] - times[1] == pytest.approx(1e-6)

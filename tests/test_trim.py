@@ -72,15 +72,75 @@ def test_code_bits_wait_for_the_logic_supply():
     assert "vcode1 code1_source 0 0\n" in text
 
 
-def test_dc_trim_finds_the_balancing_code_and_keeps_every_run(monkeypatch):
+SETUP = {"header": "h", "netlist": "n", "root": "/project"}
+
+
+def staircase(balanced_at, source=150e-6, step=0.005):
+    """A balance run's WE current: the sink at every trim code in turn, then the source."""
+    import numpy as np
+
     import balance
 
-    def currents(setup, folder, code, trim_code, conditions):
-        return 150e-6 * (1 + 0.005 * (trim_code - 2)), 150e-6, 10.0
+    start = balance.CATHODIC[0]
+    end = start + balance.DWELL * 16
+    time = np.linspace(0, end + 4.5e-6, 200001)
+    current = np.zeros_like(time)
+    for step_index, code in enumerate(range(-8, 8)):
+        inside = (time >= start + step_index * balance.DWELL) & (time < start + (step_index + 1) * balance.DWELL)
+        current[inside] = -source * (1 + step * (code - balanced_at))
+    current[time > end + 0.1e-6] = source
+    return {"time": time, "i(vwe)": current}
 
-    monkeypatch.setattr(balance, "currents", currents)
-    found, runs, cpu = balance.dc_trim({}, "unused", 15, ())
-    assert found == 2
-    assert runs[2] == (150e-6, 150e-6)
-    assert cpu == 10.0 * len(runs)
-    assert -8 in runs and 7 in runs
+
+@pytest.fixture
+def balance_run(monkeypatch):
+    import balance
+
+    def use(wave):
+        monkeypatch.setattr(balance.spicerun, "run", lambda deck, folder, name: ("", 12.5))
+        monkeypatch.setattr(balance.rawfile, "last", lambda path: wave)
+        return balance
+
+    return use
+
+
+@pytest.mark.parametrize("balanced_at", [2.3, -3.4, 6.8, -7.9])
+def test_dc_trim_reads_every_step_of_the_staircase(balance_run, balanced_at):
+    balance = balance_run(staircase(balanced_at))
+    found, runs, cpu = balance.dc_trim(SETUP, "unused", 15, ())
+    assert found == round(balanced_at)
+    assert len(runs) == 16 and cpu == 12.5
+    assert runs[-8][0] == pytest.approx(150e-6 * (1 + 0.005 * (-8 - balanced_at)))
+    assert runs[7][0] == pytest.approx(150e-6 * (1 + 0.005 * (7 - balanced_at)))
+    assert all(source == pytest.approx(150e-6) for _, source in runs.values())
+
+
+def test_dc_trim_stops_at_the_end_of_its_range(balance_run):
+    assert balance_run(staircase(-20)).dc_trim(SETUP, "unused", 15, ())[0] == -8
+    assert balance_run(staircase(20)).dc_trim(SETUP, "unused", 15, ())[0] == 7
+
+
+def test_dc_trim_refuses_a_trim_that_runs_the_wrong_way(balance_run):
+    with pytest.raises(trim.TrimError):
+        balance_run(staircase(1.0, step=-0.005)).dc_trim(SETUP, "unused", 15, ())
+
+
+def test_dc_trim_needs_the_electrode_current(balance_run):
+    wave = staircase(1.0)
+    del wave["i(vwe)"]
+    with pytest.raises(KeyError):
+        balance_run(wave).dc_trim(SETUP, "unused", 15, ())
+
+
+def test_trim_staircase_holds_each_code_for_its_dwell():
+    text = decks.stepped_trim([-8, 0, 7], 4e-6, 1e-6)
+    assert ("vtrim3 trim3_source 0 pwl(0 {0*vddl} 2.6e-06 {0*vddl} 2.603e-06 {1*vddl} 5e-06 {1*vddl} "
+            "5.003e-06 {0*vddl} 6e-06 {0*vddl} 6.003e-06 {0*vddl})") in text
+    assert ("vtrim0 trim0_source 0 pwl(0 {0*vddl} 2.6e-06 {0*vddl} 2.603e-06 {0*vddl} 5e-06 {0*vddl} "
+            "5.003e-06 {0*vddl} 6e-06 {0*vddl} 6.003e-06 {1*vddl})") in text
+    with pytest.raises(ValueError):
+        decks.stepped_trim([0, 8], 4e-6, 1e-6)
+    with pytest.raises(ValueError):
+        decks.stepped_trim([0, 1], 4e-6, 0)
+    with pytest.raises(ValueError):
+        decks.stepped_trim([], 4e-6, 1e-6)
