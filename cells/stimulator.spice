@@ -23,6 +23,7 @@ xshift_trim3 trim3 t3 t3b vddl_missing vddl vdd vss level_shifter
 xpump clock pump_on pump_out pump_supply vss pump
 rpump_supply vdd pump_supply 0.5
 rrail pump_out vpump 0.5
+xdischarge vpump vmid vdd vss rail_discharge
 
 * amplitude
 xdac iref c0 c1 c2 c3 c0b c1b c2b c3b dac_out vdd vss dac

@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import decks
@@ -18,6 +20,8 @@ STOP = 20e-6
 SETTLED = 6e-6
 PERIOD = 200e-9
 STEP = "2n"
+# below a PMOS threshold above vdd no MOS path is left that can pull the rail down faster than it leaks
+DOWN_MARGIN = 1.0
 
 
 def fading(level):
@@ -117,11 +121,30 @@ def rail_after(wave, delay):
             measure.mean(time, wave["v(xdut.vmid)"], moment - 0.1e-6, moment))
 
 
+def largest(results):
+    """The largest device voltage over every state of run()."""
+    if not results:
+        raise stress.StressError("no state was scanned")
+    return max(value for value, _, _ in results.values())
+
+
+def down_after(wave, margin=DOWN_MARGIN):
+    """Time from the start of the fall until VPUMP stays less than margin above VDD to the end of the run."""
+    time = np.asarray(wave["time"], dtype=float)
+    gap = np.asarray(wave["v(vpump)"], dtype=float) - np.asarray(wave["v(vdd)"], dtype=float)
+    if np.interp(FALL_START, time, gap) < margin:
+        raise measure.MeasureError(f"vpump is not {margin:g} V above vdd when vdd starts to fall")
+    if gap[-1] >= margin:
+        raise measure.MeasureError(f"vpump is still {gap[-1]:.3f} V above vdd at the end of the run")
+    return measure.crossings(time, gap, margin, "fall")[-1] - FALL_START
+
+
 def main():
     setup = spicerun.environment()
     folder = Path(setup["SIGNOFF_DIR"])
     setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(Path.cwd())}
     results, seconds = run(setup, folder)
+    print(f"max_v = {largest(results):.4f}")
     for state, (value, path, pair) in results.items():
         print(f"max_v_{state} = {value:.4f}")
         print(f"worst device {path} {pair} in state {state}")
@@ -130,6 +153,8 @@ def main():
         vpump, vmid = rail_after(wave, delay)
         print(f"vpump_{delay * 1e6:.0f}us_v = {vpump:.4f}")
         print(f"vmid_{delay * 1e6:.0f}us_v = {vmid:.4f}")
+    print(f"vpump_down_us = {down_after(wave) * 1e6:.4f}")
+    print(f"vpump_end_v = {float(wave['v(vpump)'][-1]):.4f}")
     spicerun.report({}, seconds)
 
 

@@ -53,3 +53,38 @@ def test_rail_after_needs_both_rails():
     time = np.linspace(0, power_down.STOP, 2001)
     with pytest.raises(KeyError):
         power_down.rail_after({"time": time, "v(vpump)": np.ones_like(time)}, 1e-6)
+
+
+def falling_rails(vpump):
+    time = np.linspace(0, power_down.STOP, 20001)
+    vdd = np.interp(time, [0, power_down.FALL_START, power_down.FALL_START + 1e-6], [3.6, 3.6, 0.0])
+    return {"time": time, "v(vdd)": vdd, "v(vpump)": vpump(time, vdd)}
+
+
+def test_down_after_takes_the_last_fall_below_the_margin():
+    # 3 V above vdd until 0.5 us into the fall, then 1.5 V until 3 us, then 0.3 V
+    def vpump(time, vdd):
+        after = time - power_down.FALL_START
+        return vdd + np.where(after < 0.5e-6, 3.0, np.where(after < 3e-6, 1.5, 0.3))
+
+    wave = falling_rails(vpump)
+    assert power_down.down_after(wave) == pytest.approx(3e-6, abs=0.01e-6)
+    assert power_down.down_after(wave, margin=2.5) == pytest.approx(0.5e-6, abs=0.01e-6)
+
+
+def test_down_after_fails_on_a_rail_that_stays_up_or_was_never_up():
+    with pytest.raises(power_down.measure.MeasureError):
+        power_down.down_after(falling_rails(lambda time, vdd: np.full_like(time, 4.0)))
+    with pytest.raises(power_down.measure.MeasureError):
+        power_down.down_after(falling_rails(lambda time, vdd: vdd - 0.4))
+    with pytest.raises(KeyError):
+        power_down.down_after({"time": np.linspace(0, 1, 5), "v(vpump)": np.ones(5)})
+
+
+def test_largest_takes_the_worst_state_in_either_order():
+    running, falling = (3.6, "xa", "vds"), (4.2, "xb", "vgs")
+    assert power_down.largest({"running": running, "power_down": falling}) == 4.2
+    assert power_down.largest({"power_down": falling, "running": running}) == 4.2
+    assert power_down.largest({"running": (5.0, "xc", "vgd"), "power_down": falling}) == 5.0
+    with pytest.raises(power_down.stress.StressError):
+        power_down.largest({})
