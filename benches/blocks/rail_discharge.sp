@@ -7,7 +7,8 @@ cdecouple supply 0 100p
 vmeter_supply supply supply_cell 0
 
 * rail from a pump model behind a diode, so it stops feeding the rail when the supply goes
-* off near vdd - 0.5 V until 10 us, up to 2 x vdd in 3 us, and stopped at 30 us with the supply
+* off near vdd - 0.5 V until 10 us, up to within 20 mV of 2 x vdd in 3 us (an unloaded pump, the closest
+* vmid comes to vdd), and stopped at 30 us with the supply
 vpump pump_source 0 pwl(0 0 1u {vdd+0.15} 10u {vdd+0.15} 13u {2*vdd+0.45} 30u {2*vdd+0.45} 31u 0)
 rpump pump_source pump_feed 1k
 dpump pump_feed rail feed_diode
