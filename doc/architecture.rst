@@ -49,6 +49,13 @@ Blocks
        well feeds VPUMP from the internal rail. PMOS devices gated by the internal rail precharge both flying capacitors to VDD while idle. A
        diode-connected PMOS from VDD holds VPUMP 0.3 to 0.5 V below VDD while disabled. Each bottom plate carries
        an estimated 0.75 pF to the substrate (metal5 area and fringe), which costs the drivers about 100 uW at 3.6 V.
+   * - rail_discharge
+     - Clamps VPUMP to about twice VDD when VDD falls faster than the rail. A PMOS pair compares VMID with VDD from
+       a 3 uA tail that comes from VPUMP and is gated by VDD, so it draws nothing with the pump off and keeps
+       working once VDD has gone. A mirrored reference current gives a dead zone, and the dump starts about 15 mV
+       above VDD (VMID rests 20 to 100 mV below VDD in use). A 50:1 PMOS mirror then dumps VPUMP into VDD at 1.5 to
+       2.3 mA, and a cascode from the tail keeps its low side near VMID, so each device holds about half the rail.
+       It is a clamp, not a latch, so a brown-out recovers by itself.
    * - dac
      - IREF into a cascoded NMOS mirror (the pin sits at 0.9 to 1.15 V), a PMOS bias of five 2 uA units, and binary
        PMOS cells of 1, 2, 4 and 8 units, cascoded and steered to the output or to ground, so they stay on.
@@ -89,7 +96,7 @@ Blocks
        selectors. The core's extraction (Magic, capacitance only) has its fingers joined as the schematic writes
        them, and it replaces the schematic in every bench.
    * - stimulator
-     - The top netlist with the pins, fifteen level shifters, the pump, the DAC, two high-side drivers, the core and
+     - The top netlist with the pins, fifteen level shifters, the pump, the rail discharge, the DAC, two high-side drivers, the core and
        estimated wire loads.
 
 Self-adaption bias
@@ -135,12 +142,14 @@ In benches it runs in ngspice's d_cosim under Icarus with its clock inside the d
 Trim
 ----
 
-The production trim runs at 27 C and 3.3 V at the corner's process. It bisects the trim code on the DC balance of
-source and sink at full scale (short transients with static pins, VPUMP forced at 2 x VDD - 0.25 V, WE held at
-2 x VDD - 0.95 V in the cathodic state and 0.7 V in the anodic), takes the DC charge of one step over 20 us, runs
-one pulse at that code with the sequencer, VPUMP still held and the pump clock stopped, and corrects the code by
-the net charge over the step charge, rounded. The tester therefore needs no pump clock, and the trim takes one
-pulse transient without the pump's edges. The pulse that judges the trimmed macro runs with the pump working.
+The production trim runs at 27 C and 3.3 V at the corner's process. One DC balance run (a short transient with
+static pins, VPUMP forced at 2 x VDD - 0.25 V, WE held at 2 x VDD - 0.95 V in the cathodic state and 0.7 V in the
+anodic) steps TRIM through all sixteen codes in its cathodic phase, 0.8 us each and read over the last 0.4 us, and
+reads the source once in its anodic phase, because the source mirror carries no trim. The code nearest the balance
+is taken, with the DC charge of one step over 20 us. One pulse at that code with the sequencer, VPUMP still held and
+the pump clock stopped, then corrects the code by the net charge over the step charge, rounded. The tester therefore
+needs no pump clock, and the trim takes one pulse transient without the pump's edges. The pulse that judges the
+trimmed macro runs with the pump working.
 
 Supply sequence
 ---------------
@@ -152,10 +161,11 @@ The logic supply may also sag while VDD stays up. The VDDL detector asserts abov
 flipping, so the enables rest within 2.5 to 5.6 us of a sag to 0.8 V at the three corners, whatever the frozen
 logic holds on its outputs.
 
-VDD must not fall while VPUMP is charged. Nothing discharges the rail when VDD is lost: a run at the fast corner
-(3.6 V, 85 C) with the pump running and VDD falling to 0 in 1 us left VPUMP at 5.5 V after 1 us and 4.1 V after
-10 us, and 18 devices above 3.9 V, the worst the pump's rail hold at 5.47 V. The integrator must disable the pump
-and wait about 40 us before VDD is removed, until a discharge is built.
+When VDD falls faster than the rail, the rail discharge clamps VPUMP to about twice VDD, so VPUMP and VMID follow
+VDD down. With the pump running and VDD falling from 3.6 V to 0 in 1 us, no device exceeds 3.74 V at the three
+corners, and VPUMP is within 1 V of VDD 2.1 to 3.4 us after the fall begins. The last 0.5 to 0.8 V of the rail
+leaks away, because below one PMOS threshold no device has gate drive. A fall in 300 ns or less is faster than the
+dump can follow (3.92 V at 300 ns and 4.52 V at 100 ns on a block run at fast).
 
 Pump edges
 ----------
