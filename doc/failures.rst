@@ -29,6 +29,37 @@ Limit device at enable
   At ss, -20 C and 3.6 V the limiting PMOS alone blocked 4.1 V at enable, between a boosted plate near twice VDD and
   an idle VPUMP at VDD - 0.49 V. A cascode PMOS in its own well now shares that voltage.
 
+Rail discharge
+--------------
+
+Trip too late for the rail
+  The first devices to exceed 3.9 V after a loss of VDD (keepers and sense devices of the bridge between VDD and
+  their gate nodes, and the pump's hold, precharge, transfer and charge devices) all sit across VPUMP - VDD, and
+  passed 3.9 V 165 ns into a 1 us fall, at a VDD of about 3.0 V. A trip at 2.8 V would have been too late. The
+  discharge now compares VMID with VDD and starts to dump about 15 mV above VDD, 35 ns into the fall.
+
+Cascode fed from VPUMP
+  Feeding the cascode gate from VPUMP through a replica diode put 1 uA into VMID, which lifted it 80 mV towards VDD
+  and left the low node 0.36 V above VMID, 4.06 V on the excess-copy NMOS while the pump ran. The cascode gate now
+  comes from the comparator's tail.
+
+Bleed through the dump diode
+  A bleed that held the low node down flowed through the dump diode, so the 50:1 mirror dumped 2 to 6 uA while
+  pumping, and a two-device version left a middle node floating at 4.5 V. The bleed was removed.
+
+Rail fed from VDD with the pump off
+  With the pump off VPUMP rests below VDD, and the dump gate sat below VPUMP, so VDD fed 3 to 4 uA into the rail
+  that the pump's precharge relies on. A PMOS from VDD now holds the dump gate at VDD while the pump is off.
+
+Start-up capacitor on the dump gate
+  A 0.5 pF capacitor from VPUMP to the dump gate, meant to hide the dump's 2.5 uA pulse at pump start, lifted the
+  gate 0.45 V above VPUMP and put 4.0 V on the cascode at turn-on at fast. It was removed, and the start pulse of
+  about 2 us is accepted.
+
+Sense cascodes on ground
+  Cascodes with their gates on VSS left the sense PMOS at 3.75 V on the block bench. Their gates are now on the
+  reference diode, so the pair's drains sit near 1 V.
+
 Mirrors and DAC
 ---------------
 
