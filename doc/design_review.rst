@@ -291,9 +291,10 @@ fault cases. Each finding was mended in this round or stays on the pending list.
      - Block bench vddl_sag (VDDL held at 0.8 V, inputs high) at the three corners and the crossings.
    * - VPUMP stays charged for 25 to 40 us after VDD is lost.
      - serious
-     - Open. Two discharge circuits were tried and failed (an NMOS sense on VMID tripped 4.5 V too late, a PMOS
-       reference put 4.3 V on its own devices). The integrator must disable the pump and wait before removing VDD.
-     - Bench power_down: VDD falls to 0 in 1 us with the pump running, every MOS scanned, at the three corners.
+     - Fixed after two failed tries (an NMOS sense on VMID tripped 4.5 V too late, a PMOS reference put 4.3 V on
+       its own devices). The rail discharge compares VMID with VDD and dumps VPUMP into VDD once VMID is 15 mV
+       above it, 3.72, 3.74 and 3.71 V at most at typical, slow and fast.
+     - Bench power_down at 3.6 V (rows power_down_stress and power_down_rail), every MOS scanned.
    * - The sign-off took 87 minutes, most of it in pumped transients whose plate edges cost about 100 time points.
      - serious (CI)
      - Partly. The balance deck ramps WE over 1 us, the stress decks run three at a time, each command bench prints
@@ -329,9 +330,9 @@ part in them and who read only the specification and the changed plan, by hand c
    * - VDD lost in mid-pulse at fast: VPUMP is still 5.5 V after 1 us. To keep VPUMP - VDD under 3.9 V the rail
        must fall at 3.6 V/us, about 1.2 mA from 330 pF, while the divider and VDDF feed draw about 20 uA.
      - serious
-     - Open, on the pending list. The proposed clamp from VPUMP through a two-high NMOS, tripped by a divider tap
-       against VDD, is not built.
-     - Bench power_down, to be extended to slow and to 100 ns falls.
+     - Fixed for falls of 1 us, with a PMOS comparison of VMID against VDD in place of the proposed divider tap.
+       Falls of 300 ns and 100 ns gave 3.92 and 4.52 V on a block run at fast, on the pending list.
+     - Bench power_down at the three corners; the block bench rail_discharge.
    * - The sequencer clock stops in mid-phase: SINK_EN and CE_HIGH stay high, the double layer charges to the
        compliance limit in about 15 us, and about 0.5 uA then flows through the faradaic path until the clock
        returns.
