@@ -7,7 +7,7 @@ Xinvert_n ab a vss vss sg13_hv_nmos w=0.5u l=0.45u
 * cross-coupled latch
 * yb floats from the fall of a until y is low, and the fall of y through the gate of Xload_y
 * can pull it 0.4 V below ground, so yb carries its own capacitance to vdd
-Xpull_yb yb a vss vss sg13_hv_nmos w=4u l=0.45u ; beats the load at 1.08 V, ss, -20 C
+Xpull_yb yb a pull_yb_link vss sg13_hv_nmos w=4u l=0.45u ; beats the load at 1.08 V, ss, -20 C
 Xpull_y y ab vss vss sg13_hv_nmos w=4u l=0.45u
 Xload_yb yb y vdd vdd sg13_hv_pmos w=0.3u l=0.5u ; weak enough to flip, small gate for little coupling
 Xload_y y yb vdd vdd sg13_hv_pmos w=0.3u l=0.5u
@@ -15,5 +15,10 @@ Xhold_yb vdd yb vdd vdd sg13_hv_pmos w=2u l=2u ; about 20 fF, keeps yb within it
 
 * rest while vddl is missing
 Xrest y missing vss vss sg13_hv_nmos w=2u l=0.45u ; overrides Xload_y
+* an input held high during rest would keep yb low as well, and the high-side drivers then see only one of
+* their two turn-off kicks, so the rest also opens the pull-down of yb
+Xrest_invert_p restb missing vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic, minimum
+Xrest_invert_n restb missing vss vss sg13_hv_nmos w=0.5u l=0.45u ; logic, minimum
+Xpull_yb_enable pull_yb_link restb vss vss sg13_hv_nmos w=8u l=0.45u ; twice the pull-down, so the flip barely slows
 
 .ends level_shifter

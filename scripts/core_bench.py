@@ -15,7 +15,7 @@ import trim
 CODE = 15
 TRIM_CONDITIONS = (".temp 27", ".param vdd=3.3", ".param vddl=1.2")
 # the blocks around the core stay schematic in this configuration
-OTHER_CELLS = ("level_shifter", "level_shifter_high", "vddl_detector", "pump", "dac", "high_side_driver")
+OTHER_CELLS = ("level_shifter", "level_shifter_high", "vddl_detector", "phase_watchdog", "pump", "dac", "high_side_driver")
 
 
 def main():
