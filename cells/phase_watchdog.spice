@@ -13,7 +13,7 @@ Xidle_p idle held vdd vdd sg13_hv_pmos w=1u l=0.4u   $ logic, minimum
 Xidle_n idle held vss vss sg13_hv_nmos w=1u l=0.45u   $ logic, minimum
 
 * reference, a tenth of iref
-* the dac's input holds iref 34 kohm above its mirror gate, so a tenth of its mirror under ten times that
+* the input of the dac holds iref 34 kohm above its mirror gate, so a tenth of its mirror under ten times that
 * resistor carries a tenth of iref without drawing on the pin
 Xcopy copy_drain iref copy_source vss sg13_hv_nmos w=4.8u l=4u   $ a tenth of the reference mirror of the dac
 Xcopy_resistor copy_source vss vss rppd w=0.5u l=650u b=0   $ 340 kohm, ten times that of the dac
@@ -27,13 +27,12 @@ Xtimer timer vss cap_cmim w=74u l=74u   $ 8 pF
 Xreset timer idle vss vss sg13_hv_nmos w=1u l=0.45u   $ empties the timer in ns
 
 * threshold
-* once the sense device wins, the feedback lifts the timer to vdd so that the rest edge is sharp
+* no feedback sharpens the trip, because a regenerative trip at the end of a 70 us ramp meets the solver at its
+* full step and stops it. the three stages after the sense give a rest edge of a few ns
 Xsense late timer vss vss sg13_hv_nmos w=1u l=1u   $ trips near its threshold against the weak load
-Xsense_load late vss vdd vdd sg13_hv_pmos w=0.3u l=20u   $ well under 1 uA, only while tripped
-Xhasten_switch hasten_link idle vdd vdd sg13_hv_pmos w=1u l=0.4u   $ opens the feedback at reset
-Xhasten timer late hasten_link vdd sg13_hv_pmos w=1u l=0.4u   $ positive feedback
-Xexpired_p expired late vdd vdd sg13_hv_pmos w=1u l=0.4u   $ logic, minimum
-Xexpired_n expired late vss vss sg13_hv_nmos w=1u l=0.45u   $ logic, minimum
+Xsense_load late vss vdd vdd sg13_hv_pmos w=0.3u l=20u   $ about 1 uA, only while the timer is up
+Xexpired_p expired late vdd vdd sg13_hv_pmos w=0.5u l=2u   $ long, its input moves over several us
+Xexpired_n expired late vss vss sg13_hv_nmos w=0.5u l=2u   $ long, its input moves over several us
 
 * rest of the enable shifters, on a missing vddl or an expired phase
 Xrestb_p1 restb_link missing vdd vdd sg13_hv_pmos w=2u l=0.4u   $ logic

@@ -31,6 +31,7 @@ ELECTRODE_REST = 0.1
 ENABLE_REST = 0.1
 SCAN_BEFORE = 0.5e-6
 SCAN_AFTER = 3e-6
+NEEDED = ("time", "v(vdd)", "v(we)", "v(ce)", "i(vload)", "v(seq_sink_en)", "v(xdut.sink_on)", "v(xdut.ce_high_on)")
 
 
 def pins():
@@ -77,6 +78,9 @@ def deck(setup, title, stop, step, force=None, nodes=()):
 def rest_moment(wave, level):
     """(phase start, moment of rest): rest is reached once the sink and CE high enables into the bridge are off and
     both electrodes are back at ground, which they only reach with CE high off and both shorts on."""
+    missing = [name for name in NEEDED if name not in wave]
+    if missing:
+        raise measure.MeasureError(f"the run did not save {', '.join(missing)}")
     time = wave["time"]
     vdd = float(wave["v(vdd)"][-1])
     start = measure.first_crossing(time, wave["v(seq_sink_en)"], level, "rise")
