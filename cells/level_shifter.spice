@@ -20,5 +20,6 @@ Xrest y missing vss vss sg13_hv_nmos w=2u l=0.45u ; overrides Xload_y
 Xrest_invert_p restb missing vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic, minimum
 Xrest_invert_n restb missing vss vss sg13_hv_nmos w=0.5u l=0.45u ; logic, minimum
 Xpull_yb_enable pull_yb_link restb vss vss sg13_hv_nmos w=8u l=0.45u ; twice the pull-down, so the flip barely slows
+Xlink_rest pull_yb_link restb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ; no floating node during rest
 
 .ends level_shifter

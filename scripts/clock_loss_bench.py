@@ -20,12 +20,12 @@ import stress
 
 SHORTS_OPEN = 4.0e-6
 PHASE_START = 4.1e-6
-STOP = 200e-6
+STOP = 160e-6
 # the forced runs only reach past the rest, and the scan needs a short step to see its peaks
 FORCED_STOP = 90e-6
 FORCED_STEP = "2n"
 # a longer step meets the internal rest edge unprepared and stops with a time step too small
-HELD_STEP = "10n"
+HELD_STEP = "5n"
 SCANNED_VDD = 3.6
 ELECTRODE_REST = 0.1
 ENABLE_REST = 0.1

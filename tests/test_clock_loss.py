@@ -65,9 +65,9 @@ def test_missing_or_garbled_wave_fails():
 
 def test_phase_deck_holds_the_enables_and_forces_only_when_asked():
     setup = {"header": "h.spice", "netlist": "n.spice", "root": "/project"}
-    plain = clock_loss_bench.deck(setup, "held", 200e-6, "10n")
+    plain = clock_loss_bench.deck(setup, "held", 160e-6, "5n")
     forced = clock_loss_bench.deck(setup, "forced", 90e-6, "2n", "we", ["we", "ce"])
     assert "rforce" not in plain and "rforce force_source we 1k" in forced
-    assert "tran 5n 0.0002 0 10n" in plain and "tran 5n 9e-05 0 2n" in forced
+    assert "tran 5n 0.00016 0 5n" in plain and "tran 5n 9e-05 0 2n" in forced
     assert "vsink_en seq_sink_en 0 pwl(0 {0*vddl} 4.1e-06 {0*vddl} 4.103e-06 {1*vddl})" in plain
     assert "vsource_en seq_source_en 0 pwl(0 {0*vddl})" in plain
