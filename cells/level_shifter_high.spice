@@ -13,7 +13,7 @@ Xload_yb yb y vdd vdd sg13_hv_pmos w=0.3u l=0.5u ; weak enough to flip, small ga
 Xload_y y yb vdd vdd sg13_hv_pmos w=0.3u l=0.5u
 Xhold_yb vdd yb vdd vdd sg13_hv_pmos w=2u l=2u ; about 20 fF, keeps yb within its rails
 
-* rest while vddl is missing
+* rest while vddl is missing or a phase has outlasted its timeout
 Xrest yb missing vss vss sg13_hv_nmos w=2u l=0.45u ; overrides Xload_yb
 * an input held low during rest would keep y low and fight the rest device, so the rest also opens the
 * pull-down of y

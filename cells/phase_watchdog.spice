@@ -27,8 +27,8 @@ Xtimer timer vss cap_cmim w=74u l=74u   $ 8 pF
 Xreset timer idle vss vss sg13_hv_nmos w=1u l=0.45u   $ empties the timer in ns
 
 * threshold
-* no feedback sharpens the trip, because a regenerative trip at the end of a 70 us ramp meets the solver at its
-* full step and stops it. the three stages after the sense give a rest edge of a few ns
+* the timer keeps charging while a request stays, so the trip holds without a latch, and the three stages after
+* the sense give a rest edge of a few ns
 Xsense late timer vss vss sg13_hv_nmos w=1u l=1u   $ trips near its threshold against the weak load
 Xsense_load late vss vdd vdd sg13_hv_pmos w=0.3u l=20u   $ about 1 uA, only while the timer is up
 Xexpired_p expired late vdd vdd sg13_hv_pmos w=0.5u l=2u   $ long, its input moves over several us

@@ -24,7 +24,7 @@ STOP = 160e-6
 # the forced runs only reach past the rest, and the scan needs a short step to see its peaks
 FORCED_STOP = 90e-6
 FORCED_STEP = "2n"
-# a longer step meets the internal rest edge unprepared and stops with a time step too small
+# the rest edge is internal, so no breakpoint prepares the solver for it. at 10 ns the trapezoidal retry failed too
 HELD_STEP = "5n"
 SCANNED_VDD = 3.6
 ELECTRODE_REST = 0.1
