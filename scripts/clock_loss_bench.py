@@ -31,6 +31,8 @@ ELECTRODE_REST = 0.1
 ENABLE_REST = 0.1
 SCAN_BEFORE = 0.5e-6
 SCAN_AFTER = 3e-6
+# the forced runs are independent, one run folder each
+WORKERS = 1
 NEEDED = ("time", "v(vdd)", "v(we)", "v(ce)", "i(vload)", "v(seq_sink_en)", "v(xdut.sink_on)", "v(xdut.ce_high_on)")
 
 
@@ -116,7 +118,6 @@ def main():
     wave = rawfile.last(folder / "held" / "clock_loss.raw")
     result = figures(wave, vddl / 2)
 
-    # the forced runs are one run folder each, side by side
     if vdd >= SCANNED_VDD:
         texts = [Path(setup["netlist"]).read_text(), (root / "cells/stimulator.spice").read_text()]
         devices = netlist.devices(texts, decks.MACRO)
@@ -129,7 +130,7 @@ def main():
             spicerun.run(text, folder / f"forced_{electrode}", "clock_loss")
             return electrode
 
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             for electrode in pool.map(simulate, ("we", "ce")):
                 forced = rawfile.last(folder / f"forced_{electrode}" / "clock_loss.raw")
                 start = measure.first_crossing(forced["time"], forced["v(seq_sink_en)"], vddl / 2, "rise")
