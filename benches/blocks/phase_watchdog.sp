@@ -28,7 +28,7 @@ rwe_low short_source we_low 1k
 xdac iref 0 0 0 0 supply supply supply supply dac_out supply 0 dac
 vdac_load dac_out 0 1
 
-* detector, the four shifters that the watchdog reads or rests, and the watchdog on its own supply meter
+* detector, four of the shifters that the watchdog rests, and the watchdog on its own supply meter
 xdetector missing logic supply 0 vddl_detector
 xsink sink_en sink_on sink_onb rest logic supply 0 level_shifter
 xsource source_en source_on source_onb rest logic supply 0 level_shifter
