@@ -1,4 +1,4 @@
-.subckt phase_watchdog rest sink_en source_en ce_high missing iref vdd vss
+.subckt phase_watchdog rest short_rest sink_en source_en ce_high missing iref vdd vss
 
 * drive request, read at the pins
 * the shifters open their inverted outputs during rest, so the request is read at the logic levels by a contest
@@ -34,12 +34,24 @@ Xsense_load late vss vdd vdd sg13_hv_pmos w=0.3u l=20u   $ about 1 uA, only whil
 Xexpired_p expired late vdd vdd sg13_hv_pmos w=0.5u l=2u   $ long, its input moves over several us
 Xexpired_n expired late vss vss sg13_hv_nmos w=0.5u l=2u   $ long, its input moves over several us
 
-* rest of the enable shifters, on a missing vddl or an expired phase
+* rest of the drive shifters, on a missing vddl or an expired phase
 Xrestb_p1 restb_link missing vdd vdd sg13_hv_pmos w=2u l=0.4u   $ logic
 Xrestb_p2 restb expired restb_link vdd sg13_hv_pmos w=2u l=0.4u   $ logic
 Xrestb_n1 restb missing vss vss sg13_hv_nmos w=1u l=0.45u   $ logic, minimum
 Xrestb_n2 restb expired vss vss sg13_hv_nmos w=1u l=0.45u   $ logic, minimum
-Xrest_p rest restb vdd vdd sg13_hv_pmos w=2u l=0.4u   $ drives the rest gates of five shifters
+Xrest_p rest restb vdd vdd sg13_hv_pmos w=2u l=0.4u   $ drives the rest gates of three shifters
 Xrest_n rest restb vss vss sg13_hv_nmos w=1u l=0.45u
+
+* rest of the short shifters, about 120 ns after the drives on an expired phase
+* shorts that closed with the drives let the we short stack see 4.1 V with we forced high at 3.6 V, because its
+* follower engaged late while the sink was still turning off; the sequencer keeps the same order
+Xdelay_resistor expired expired_late vss rppd w=0.5u l=400u b=0   $ 210 kohm
+Xdelay_cap expired_late vss cap_cmim w=26u l=26u   $ 1 pF
+Xshortb_p1 shortb_link missing vdd vdd sg13_hv_pmos w=2u l=0.4u   $ logic
+Xshortb_p2 shortb expired_late shortb_link vdd sg13_hv_pmos w=2u l=0.4u   $ logic
+Xshortb_n1 shortb missing vss vss sg13_hv_nmos w=1u l=0.45u   $ logic, minimum
+Xshortb_n2 shortb expired_late vss vss sg13_hv_nmos w=1u l=0.45u   $ logic, minimum
+Xshort_p short_rest shortb vdd vdd sg13_hv_pmos w=2u l=0.4u   $ drives the rest gates of two shifters
+Xshort_n short_rest shortb vss vss sg13_hv_nmos w=1u l=0.45u
 
 .ends phase_watchdog

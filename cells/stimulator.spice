@@ -8,8 +8,8 @@ xshift_pump pump_en pump_on pump_onb vddl_missing vddl vdd vss level_shifter
 xshift_sink sink_en sink_on sink_onb enable_rest vddl vdd vss level_shifter
 xshift_source source_en source_on source_onb enable_rest vddl vdd vss level_shifter
 xshift_ce_high ce_high ce_high_on ce_high_onb enable_rest vddl vdd vss level_shifter
-xshift_ce_low ce_low ce_low_on ce_low_onb enable_rest vddl vdd vss level_shifter_high
-xshift_we_low we_low we_low_on we_low_onb enable_rest vddl vdd vss level_shifter_high
+xshift_ce_low ce_low ce_low_on ce_low_onb short_rest vddl vdd vss level_shifter_high
+xshift_we_low we_low we_low_on we_low_onb short_rest vddl vdd vss level_shifter_high
 xshift_code0 code0 c0 c0b vddl_missing vddl vdd vss level_shifter
 xshift_code1 code1 c1 c1b vddl_missing vddl vdd vss level_shifter
 xshift_code2 code2 c2 c2b vddl_missing vddl vdd vss level_shifter
@@ -20,7 +20,7 @@ xshift_trim2 trim2 t2 t2b vddl_missing vddl vdd vss level_shifter
 xshift_trim3 trim3 t3 t3b vddl_missing vddl vdd vss level_shifter
 
 * the drive enables also rest while a drive request outlasts any phase
-xwatchdog enable_rest sink_en source_en ce_high vddl_missing iref vdd vss phase_watchdog
+xwatchdog enable_rest short_rest sink_en source_en ce_high vddl_missing iref vdd vss phase_watchdog
 
 * rail
 xpump clock pump_on pump_out pump_supply vss pump
@@ -43,6 +43,7 @@ xcore we ce dac_out vpump vmid ce_gate source_gate source_gateb
 cwire_clock clock vss 40f
 cwire_vddl_missing vddl_missing vss 100f
 cwire_enable_rest enable_rest vss 60f
+cwire_short_rest short_rest vss 40f
 cwire_pump_on pump_on vss 30f
 cwire_sink sink_on vss 60f
 cwire_sinkb sink_onb vss 60f

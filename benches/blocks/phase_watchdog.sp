@@ -33,9 +33,9 @@ xdetector missing logic supply 0 vddl_detector
 xsink sink_en sink_on sink_onb rest logic supply 0 level_shifter
 xsource source_en source_on source_onb rest logic supply 0 level_shifter
 xce_high ce_high ce_high_on ce_high_onb rest logic supply 0 level_shifter
-xwe_low we_low we_low_on we_low_onb rest logic supply 0 level_shifter_high
+xwe_low we_low we_low_on we_low_onb short_rest logic supply 0 level_shifter_high
 vmeter supply supply_watchdog 0
-xwatchdog rest sink_en source_en ce_high missing iref supply_watchdog 0 phase_watchdog
+xwatchdog rest short_rest sink_en source_en ce_high missing iref supply_watchdog 0 phase_watchdog
 
 * next-stage loads
 cy_sink sink_on 0 60f
@@ -46,8 +46,9 @@ cy_ce_high ce_high_on 0 60f
 cyb_ce_high ce_high_onb 0 60f
 cy_we_low we_low_on 0 60f
 cyb_we_low we_low_onb 0 60f
-xrest_load 0 rest 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 ; rest gate of the fifth enable shifter
-cwire_rest rest 0 100f
+xrest_load 0 short_rest 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 ; rest gate of the other short shifter
+cwire_rest rest 0 60f
+cwire_short_rest short_rest 0 40f
 xmissing_load 0 missing 0 0 sg13_hv_nmos w=20u l=0.45u ng=4 ; rest gates of the ten other shifters
 cwire_missing missing 0 100f
 

@@ -23,9 +23,9 @@ vdac_load dac_out 0 1
 
 * one detector, the watchdog and the two kinds of shifter
 xdetector missing logic supply 0 vddl_detector
-xwatchdog rest_enable a a a missing iref supply 0 phase_watchdog
+xwatchdog rest_enable rest_short a a a missing iref supply 0 phase_watchdog
 xlow a y_low yb_low rest_enable logic supply 0 level_shifter
-xhigh a y_high yb_high rest_enable logic supply 0 level_shifter_high
+xhigh a y_high yb_high rest_short logic supply 0 level_shifter_high
 
 * next-stage loads
 cy_low y_low 0 50f
@@ -34,8 +34,10 @@ cy_high y_high 0 50f
 cyb_high yb_high 0 50f
 xrest_load 0 missing 0 0 sg13_hv_nmos w=22u l=0.45u ng=4 ; rest gates of the other shifters
 cwire_missing missing 0 100f
-xenable_load 0 rest_enable 0 0 sg13_hv_nmos w=6u l=0.45u ng=1 ; rest gates of the other three enable shifters
+xenable_load 0 rest_enable 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 ; rest gates of the other two drive shifters
+xshort_load 0 rest_short 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 ; rest gate of the other short shifter
 cwire_enable rest_enable 0 60f
+cwire_short rest_short 0 40f
 
 * distance from the rest state: low cells rest at y = 0, high cells at yb = 0
 brest rest 0 v=max(v(y_low), v(yb_high))
