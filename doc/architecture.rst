@@ -28,19 +28,30 @@ Blocks
    * - level_shifter
      - VDDL to VDD. An inverter on VDDL, two input NMOS and a cross-coupled PMOS latch, with a 2/2 um PMOS
        capacitor from the inverted output to VDD so that it stays within its rails while it floats at an input
-       edge. An NMOS on the output, driven by the shared VDDL_MISSING signal, resets the latch while VDDL is
-       absent, so the output rests low. Delay 3 to 7 ns into 50 fF.
+       edge. An NMOS on the output, driven by a rest signal, resets the latch, so the output rests low. During rest
+       the pull-down of the inverted output is opened as well, so both outputs rest whatever the input holds, and
+       a high-side driver sees both of its turn-off kicks. Delay 3 to 7 ns into 50 fF.
    * - level_shifter_high
      - The same, resting high. It serves WE_LOW and CE_LOW, so the electrodes stay shorted with every drive off
        while VDDL is absent.
    * - vddl_detector
-     - One cell drives VDDL_MISSING to the rest devices of all fifteen shifters. Two series NMOS gated by VDDL pull
+     - One cell drives VDDL_MISSING to the rest devices of the ten code, trim, clock and pump shifters directly and
+       to the five enable shifters through the phase watchdog. Two series NMOS gated by VDDL pull
        against a 0.3/16 um PMOS load, the same contest that flips a shifter, but with the load relatively stronger.
        VDDL_MISSING therefore rises at a VDDL of 0.80 to 1.01 V, 90 to 160 mV above the level where the shifters
        stop flipping (0.64 to 0.85 V), and falls again below 1.05 V, under the 1.08 V minimum of VDDL. A
        0.3/60 um PMOS gives about 35 mV of hysteresis. It draws 1.2 to 2.8 uA from VDD while VDDL is present. The
        figures come from transients of the detector and one shifter at the three corners and seven crossings of
        process, supply and temperature.
+   * - phase_watchdog
+     - Times every drive request (SINK_EN, SOURCE_EN, CE_HIGH, read at the pins by three NMOS against a weak load).
+       While a request is on, a tenth of IREF, copied from the DAC's reference mirror through ten times its
+       resistor, is mirrored down to 100 nA into 8 pF of cap_cmim, and an NMOS threshold trips the timer after 60
+       to 88 us (59.7 to 87.1 us over the eight corners and crossings of the block bench), against the 20 us
+       phase. The expired timer rests the three drive shifters, and about 120 ns later the two short shifters, in
+       the order the sequencer uses, through two NOR gates shared with VDDL_MISSING. There is no latch: the timer
+       keeps charging while any request stays and empties within ns once every request falls, so the rest lasts
+       exactly as long as the stuck request. It draws under 0.5 nA while idle and about 4.5 uA during a phase.
    * - pump
      - Clock gate (both bottom plates low while disabled), hard-switched bottom-plate drivers, cross-coupled NMOS
        and PMOS pairs, flying capacitors of 2 x 150 pF and a storage capacitor of 150 pF. The charge of a
@@ -159,7 +170,12 @@ With the pump off, VPUMP sits 0.3 to 0.5 V below VDD, VMID at half of it, and th
 
 The logic supply may also sag while VDD stays up. The VDDL detector asserts above the level where the shifters stop
 flipping, so the enables rest within 2.5 to 5.6 us of a sag to 0.8 V at the three corners, whatever the frozen
-logic holds on its outputs.
+logic holds on its outputs. At ff, 3.0 V and 85 C the shifters still work at 0.8 V and the detector does not
+assert there, so a sequencer frozen by the sag is ended by the phase watchdog, 63.5 us after the phase began.
+
+A sequencer clock that stops in mid-phase leaves its enables where they were. The phase watchdog then rests the
+bridge 60 to 88 us after the phase began, so a stuck phase delivers at most 13 nC at full scale, and the shorts
+discharge the double layer from there on.
 
 When VDD falls faster than the rail, the rail discharge clamps VPUMP to about twice VDD, so VPUMP and VMID follow
 VDD down. With the pump running and VDD falling from 3.6 V to 0 in 1 us, no device exceeds 3.74 V at the three
