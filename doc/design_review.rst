@@ -337,9 +337,12 @@ part in them and who read only the specification and the changed plan, by hand c
        compliance limit in about 15 us, and about 0.5 uA then flows through the faradaic path until the clock
        returns.
      - serious
-     - Open, on the pending list. A clock-loss detector in the VDD domain that drives the rest devices after about
-       2 us without an edge is proposed and not built.
-     - A whole-macro run with the clock stopped high and low in each phase.
+     - Fixed with a phase watchdog in place of the proposed clock-edge detector, because the macro receives the
+       sequencer's enables and not its clock. A drive request held past 60 to 88 us rests every enable shifter until
+       it falls. The shifters' rest now opens both outputs, because an input held high kept the inverted output low
+       and CE high stayed on with 450 uA into the shorted WE in the first run.
+     - Bench clock_loss (row clock_loss_rest, 30 to 150 us) at the three corners, with a stress scan of the forced
+       rest at 3.6 V; block bench phase_watchdog at the eight corners.
    * - CE forced to 7.2 V while the CE low stack conducts, with its follower cleared: by the reader's estimate of
        the stack's strength, CE sits near 5 V and the top device holds 4.17 V.
      - serious

@@ -137,6 +137,27 @@ Enables frozen while VDDL decays
   releases below 1.05 V. The block bench vddl_sag holds VDDL at 0.8 V with every input high and shows the enables
   at rest 2.5 to 5.6 us after the sag starts.
 
+Phase watchdog
+--------------
+
+Rest with an input held high
+  The shifters' rest pulled only the true output low. With an input held high the inverted output stayed low as
+  well, so a high-side driver saw only one of its two turn-off kicks and CE high stayed on. In the first whole-macro
+  run of a stopped phase at typical, CE sat at 1.9 V and 450 uA flowed through the load into the shorted WE. The
+  same fault lay in the rest after a VDDL sag with frozen inputs. During rest each shifter now also opens the
+  pull-down of its other output, and the watchdog reads the requests at the pins, where the rest cannot hide them.
+
+Shorts closed with the drives
+  With WE forced high at 3.6 V, shorts that closed together with the drives put 4.13 V on the WE short stack for
+  10 ns, because its follower engaged while the sink was still turning off. The watchdog now rests the short
+  shifters about 120 ns after the drive shifters, as the sequencer orders them (3.80 V).
+
+Solver stop at the trip
+  A feedback device that lifted the timer at the trip stopped the solver with a time step too small, and without
+  it the run still stopped at the trip under gear and passed only with trapezoidal integration. The trip now has
+  no feedback, and the three stages after the sense give a rest edge of a few ns. No run of the final design was
+  repeated.
+
 Bridge, midrail and high-side drivers
 -------------------------------------
 
