@@ -11,6 +11,10 @@ Xhigh_copy_ce ce vmid high_ce high_ce sg13_hv_pmos w=2u l=0.4u ng=1   $ gate loa
 Xhigh_keep_ce vmid ce high_ce high_ce sg13_hv_pmos w=1u l=0.4u ng=1   $ holds the copy against leakage
 Xlow_copy_ce ce vdd low_ce vss sg13_hv_nmos w=2u l=0.45u ng=1   $ gate loads only
 Xlow_keep_ce vdd ce low_ce vss sg13_hv_nmos w=1u l=0.45u ng=1   $ holds the copy against leakage
+* a low copy floats while its electrode is within a threshold of vdd, and a neighbouring track moving by volts
+* then lifted it above vdd, so each carries a capacitor to ground
+Xlow_ballast_we low_we vss cap_cmim w=8u l=8u   $ 100 fF, several times its wiring to other nets
+Xlow_ballast_ce low_ce vss cap_cmim w=8u l=8u   $ 100 fF
 
 * side of the reference, high domain
 * the pull-up is long because the high copy can sit a volt under hr for a whole phase and any current here ends in vmid
@@ -42,16 +46,21 @@ Xsink_on_p sink_on sink_off hr hr sg13_hv_pmos w=0.5u l=10u ng=1   $ weakest, sk
 Xsink_on_n sink_on sink_off vmid vss sg13_hv_nmos w=0.5u l=6u ng=1   $ off side strong
 Xsink_off_p sink_off sink_on hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ off side strong
 Xsink_off_n sink_off sink_on vmid vss sg13_hv_nmos w=0.5u l=10u ng=1   $ weakest
+* the kick leaves the off node about 0.7 V above vmid on the drawn wiring, and the weak latch takes some 50 ns to
+* pull it down, so the follower and rest devices are commanded from the on node through an inverter that switches
+* as soon as the on node clears vmid by a threshold
+Xsink_cmd_p sink_cmd sink_on hr hr sg13_hv_pmos w=0.5u l=2u ng=1   $ only lifts gate loads at turn-off
+Xsink_cmd_n sink_cmd sink_on vmid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ engages the follower in about 1 ns
 
 * sink stacked gate, rest at vdd
 * the pmos rest device takes over when the pump is off and hr is too low for the nmos ones
 * the nmos rest devices are weak on purpose. wider ones drop the gate and the middle node by 1.3 V in under
 * 1 ns when we falls past the reference with the sink on, and the transient stops at that edge
-Xsink_rest_cmd vdd sink_off gate_sink vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
+Xsink_rest_cmd vdd sink_cmd gate_sink vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
 Xsink_rest_side vdd below_hi_we gate_sink vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
 Xsink_rest_pump gate_sink high_we vdd gate_sink sg13_hv_pmos w=2u l=0.4u ng=1   $ only works with the pump off
 * the command device sits on vddf, so the link node stays there while the sink is on
-Xsink_follow_cmd sink_link sink_off vddf vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
+Xsink_follow_cmd sink_link sink_cmd vddf vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
 Xsink_follow_side gate_sink below_hi_we sink_link vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
 
 * sink keeper
@@ -85,12 +94,15 @@ Xshort_on_p short_on short_off hr hr sg13_hv_pmos w=0.5u l=10u ng=1   $ weakest,
 Xshort_on_n short_on short_off vmid vss sg13_hv_nmos w=0.5u l=6u ng=1   $ off side strong
 Xshort_off_p short_off short_on hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ off side strong
 Xshort_off_n short_off short_on vmid vss sg13_hv_nmos w=0.5u l=10u ng=1   $ weakest
+* commanded from the on node, as for the sink
+Xshort_cmd_p short_cmd short_on hr hr sg13_hv_pmos w=0.5u l=2u ng=1   $ only lifts gate loads at turn-off
+Xshort_cmd_n short_cmd short_on vmid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ engages the follower in about 1 ns
 
 * we short stacked gate, rest at vdd
-Xshort_rest_cmd vdd short_off gate_short vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
+Xshort_rest_cmd vdd short_cmd gate_short vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
 Xshort_rest_side vdd below_hi_we gate_short vss sg13_hv_nmos w=0.5u l=2u ng=1   $ returns the gate in about 3 ns
 Xshort_rest_pump gate_short high_we vdd gate_short sg13_hv_pmos w=2u l=0.4u ng=1   $ only works with the pump off
-Xshort_follow_cmd short_link short_off vddf vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
+Xshort_follow_cmd short_link short_cmd vddf vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
 Xshort_follow_side gate_short below_hi_we short_link vddf sg13_hv_pmos w=4u l=0.4u ng=1   $ 1 V of drive from vddf
 * released by the switch gate for the same reason as the ce low keeper
 Xshort_keep_cmd short_keep short_gate vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1   $ holds the middle node through the pre-edge
@@ -133,8 +145,8 @@ Xcelow_follow_cmd gate_celow celow_off celow_link vddf sg13_hv_pmos w=2u l=0.8u 
 
 * ce low keeper
 * released by the switch gate rather than the enable, so it holds the middle node until the switch conducts
-Xcelow_keep_cmd celow_keep celow_gate vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1   $ holds the middle node through the pre-edge
-Xcelow_keep_side celow_keep ce celow_mid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ holds the middle node against leakage
+Xcelow_keep_cmd celow_keep celow_gate vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1   $ feeds the switch at its threshold, so the middle node holds until the follower is up
+Xcelow_keep_side celow_keep ce celow_mid vss sg13_hv_nmos w=6u l=0.45u ng=1   $ as wide as its command device
 Xcelow_keep_on celow_keep celow_gate celow_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ logic, minimum
 
 * we source stack

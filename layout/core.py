@@ -57,6 +57,16 @@ def lane_gap(net):
     return 1500 if net in LOGIC else 300
 
 
+# the electrode copies and their side-of-reference nodes are held by weak or briefly off devices, and 50 to 70 fF
+# from a neighbouring track kicked a low copy 0.7 V above vdd, so these keep a wide gap to every track beside them
+QUIET = {f"hbridge.{name}" for name in "low_we low_ce high_we high_ce below_lo_we below_lo_ce below_hi_we below_hi_ce".split()}
+
+
+def lanes_gap(lower, upper):
+    wide = 1200 if {lower, upper} & QUIET else 0
+    return max(lane_gap(lower), lane_gap(upper), wide)
+
+
 def spine_gap(net):
     return 2400 if net in LOGIC else 600
 
@@ -240,12 +250,13 @@ def stack_rows(rows, block_cells):
                       key=shielded)
         lanes = {}
         lane = y + 1000
-        for net in up:
+        for net, following in zip(up, [*up[1:], None]):
             lanes["up", net] = lane + lane_half(net)
-            lane += 2 * lane_half(net) + lane_gap(net)
+            lane += 2 * lane_half(net) + (lanes_gap(net, following) if following else lane_gap(net))
         lane += 600 if up and down else 0
-        for net in down:
-            step = max(2 * lane_half(net) + lane_gap(net), 1500 if plates else 0)
+        for net, following in zip(down, [*down[1:], None]):
+            step = max(2 * lane_half(net) + (lanes_gap(net, following) if following else lane_gap(net)),
+                       1500 if plates else 0)
             lanes["down", net] = lane + step // 2
             lane += step
         base = lane + (2500 if plates else 1000)
@@ -530,9 +541,9 @@ short_up             p short_gate       we_lowb        vdd              vdd     
 short_down           n short_gate       we_lowb        vss              vss           1     1   1
 celow_switch         n celow_mid        celow_gate     vss              vss          40  0.45   4
 celow_stack          n ce               gate_celow     celow_mid        vss          40  0.45   4
-celow_keep_side      n celow_keep       ce             celow_mid        vss           2  0.45   1
+celow_keep_side      n celow_keep       ce             celow_mid        vss           6  0.45   1
 celow_keep_on        n celow_keep       celow_gate     celow_mid        vss         0.5  0.45   1
-celow_keep_cmd       p celow_keep       celow_gate     vdd              vdd           2  0.45   1
+celow_keep_cmd       p celow_keep       celow_gate     vdd              vdd           6  0.45   1
 celow_up             p celow_gate       ce_lowb        vdd              vdd           1    10   1
 celow_hold_cmd       p celow_hold       ce_lowb        vdd              vdd           4   0.4   1
 celow_hold           p celow_gate       celow_held     celow_hold       vdd           4   0.4   1
@@ -548,6 +559,8 @@ edge_inv_p           p edge_off         edge_on        vdd              vdd     
 source_keep_shield   n source_keep      vddf           source_keep_link vss           2  0.45   1
 miller_low           c ce               celow_gate     12
 miller_short         c we               short_gate     12
+low_ballast_we       c low_we           vss            8
+low_ballast_ce       c low_ce           vss            8
 
 row 2: high domain
 sink_push_on_p       p sink_push_on     sink_enb       vmid             vmid          2   0.4   1
@@ -558,6 +571,8 @@ sink_on_n            n sink_on          sink_off       vmid             vss     
 sink_off_n           n sink_off         sink_on        vmid             vss         0.5    10   1
 sink_off_p           p sink_off         sink_on        hr               hr          0.5     6   1
 sink_kick_off        c sink_push_off    sink_off       18
+sink_cmd_n           n sink_cmd         sink_on        vmid             vss           2  0.45   1
+sink_cmd_p           p sink_cmd         sink_on        hr               hr          0.5     2   1
 sink_push_off_n      n sink_push_off    sink_en        vss              vss           1  0.45   1
 sink_push_off_p      p sink_push_off    sink_en        vmid             vmid          2   0.4   1
 short_push_on_p      p short_push_on    we_lowb        vdd              vdd           2   0.4   1
@@ -568,6 +583,8 @@ short_on_n           n short_on         short_off      vmid             vss     
 short_off_n          n short_off        short_on       vmid             vss         0.5    10   1
 short_off_p          p short_off        short_on       hr               hr          0.5     6   1
 short_kick_off       c short_push_off   short_off      18
+short_cmd_n          n short_cmd        short_on       vmid             vss           2  0.45   1
+short_cmd_p          p short_cmd        short_on       hr               hr          0.5     2   1
 short_push_off_n     n short_push_off   we_low         vss              vss           1  0.45   1
 short_push_off_p     p short_push_off   we_low         vdd              vdd           2   0.4   1
 celow_push_p         p celow_push       ce_lowb        vdd              vdd           2   0.4   1
@@ -587,18 +604,18 @@ below_hi_ce_p        p below_hi_ce      high_ce        hr               hr      
 below_hi_we_n        n below_hi_we      high_we        vmid             vss           2  0.45   1
 below_hi_ce_n        n below_hi_ce      high_ce        vmid             vss           2  0.45   1
 cehigh_keep_cmd      n cehigh_keep      ce_hs          vmid             vss           1     2   1
-sink_rest_cmd        n vdd              sink_off       gate_sink        vss         0.5     2   1
+sink_rest_cmd        n vdd              sink_cmd       gate_sink        vss         0.5     2   1
 sink_rest_side       n vdd              below_hi_we    gate_sink        vss         0.5     2   1
-short_rest_cmd       n vdd              short_off      gate_short       vss         0.5     2   1
+short_rest_cmd       n vdd              short_cmd      gate_short       vss         0.5     2   1
 short_rest_side      n vdd              below_hi_we    gate_short       vss         0.5     2   1
 celow_rest_cmd       n vdd              celow_off      gate_celow       vss           2  0.45   1
 celow_rest_side      n vdd              below_hi_ce    gate_celow       vss           2  0.45   1
 sink_rest_pump       p gate_sink        high_we        vdd              gate_sink     2   0.4   1
 celow_rest_pump      p gate_celow       high_ce        vdd              gate_celow    2   0.4   1
-sink_follow_cmd      p sink_link        sink_off       vddf             vddf          4   0.4   1
+sink_follow_cmd      p sink_link        sink_cmd       vddf             vddf          4   0.4   1
 sink_follow_side     p gate_sink        below_hi_we    sink_link        vddf          4   0.4   1
 short_rest_pump      p gate_short       high_we        vdd              gate_short    2   0.4   1
-short_follow_cmd     p short_link       short_off      vddf             vddf          4   0.4   1
+short_follow_cmd     p short_link       short_cmd      vddf             vddf          4   0.4   1
 short_follow_side    p gate_short       below_hi_we    short_link       vddf          4   0.4   1
 celow_follow_side    p celow_link       below_hi_ce    vddf             vddf          2   0.8   1
 celow_follow_cmd     p gate_celow       celow_off      celow_link       vddf          2   0.8   1

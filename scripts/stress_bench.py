@@ -36,7 +36,8 @@ WINDOW_SIDES = ((100e-9, 300e-9), (300e-9, 100e-9))
 LEVELS = ("high", "low")
 # the scan reads saved points, so a peak shorter than the step would be missed
 STEP = "2n"
-WORKERS = 3
+# a shared machine may allow fewer simulations at a time than CI
+WORKERS = int(os.environ.get("STRESS_WORKERS", "3"))
 
 
 class ScheduleError(ValueError):
