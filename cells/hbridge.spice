@@ -22,6 +22,9 @@ Xbelow_hi_we_p below_hi_we high_we hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ under
 Xbelow_hi_we_n below_hi_we high_we vmid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ threshold about 1 V over vmid
 Xbelow_hi_ce_p below_hi_ce high_ce hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ under 0.1 uA into vmid
 Xbelow_hi_ce_n below_hi_ce high_ce vmid vss sg13_hv_nmos w=2u l=0.45u ng=1   $ threshold about 1 V over vmid
+* ce leaps by volts in a few ns when the ce low switch lets go of a forced electrode, and its wiring lifted the
+* weakly held node 0.25 V above hr, 3.9 V over vmid, before the nmos could pull it down
+Xbelow_ballast_ce below_hi_ce hr cap_cmim w=6u l=6u   $ 54 fF, halves the lift and adds about 5 ns to the rising edge
 
 * side of the reference, vdd domain
 Xbelow_lo_we_p below_lo_we low_we vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1   $ threshold near vdd - 0.8 V

@@ -96,19 +96,24 @@ Self-adaption bias
 ------------------
 
 NMOS stacks take VDD as their mid reference and PMOS stacks take VMID. Each electrode has a high copy (the
-electrode clamped from below at VMID) and a low copy (clamped from above at VDD), read by gates only. A stacked gate
+electrode clamped from below at VMID) and a low copy (clamped from above at VDD), read by gates only. A low copy
+floats while its electrode lies within a threshold of VDD, so it carries 100 fF to ground against coupling. A stacked gate
 rests at its reference. While its stack is commanded on and its electrode lies beyond the reference, the gate moves
 to the follower level (VDDF for NMOS, VMIDF for PMOS), so that the middle node sits at the reference. For the CE high
 stack the follower is allowed only for about 0.6 us after CE_HIGH rises (an rppd and cap_cmim one-shot), which
 covers the slowest edge, and for the CE low stack only until CE has crossed the reference (a latch set by the
 enable edge and cleared by the sensing). The WE sink and WE source stacks keep the follower through their phases.
 The WE short stack has a follower of its own, set by a latch that WE_LOW kicks, because the short can close on an
-open or forced WE at the rail. Every follower's link node (between its command and side PMOS) is held at a defined
+open or forced WE at the rail. The WE sink and WE short followers and their rest devices are commanded by an
+inverter in the high domain on the latch's on node. The kick leaves the latch's off node well above VMID on the
+drawn wiring, while the on node clears VMID by a threshold within a few ns, so the follower no longer waits for the
+weak latch to settle. Every follower's link node (between its command and side PMOS) is held at a defined
 level while the follower is idle: the command device of the WE sink and WE short followers sits on VDDF, and the CE
 high link has a rest device to VMID outside the edge window.
 
 Keepers tie the middle node of every stack to its reference while the stack is off and its electrode lies beyond
-the reference. The CE keepers are released by the switch gate rather than by the enable, so the middle node is held
+the reference. The CE low keeper is 6 um wide, because it feeds the switch at its threshold until the slowed
+follower has lifted the stacked gate. The CE keepers are released by the switch gate rather than by the enable, so the middle node is held
 until the switch conducts. A parallel device ties each keeper's inner node to the middle node while the stack
 conducts. The WE source keeper's command device is gated from the VDD domain, so an NMOS shield with its gate on
 VDDF holds its drain near VDD and it stays off while src sits above VDD. Each stacked PMOS has its own n-well, selected to the higher of its source and drain. The CE switch gates

@@ -71,8 +71,8 @@ resistors as two of 20 um.
 Results
 -------
 
-The figures were measured on build/core.gds as built by the layout script of commit 2d91334, in the CI run of that
-commit (signoff/core.toml) and by `signoff extract` on the same build.
+The figures were measured on build/core.gds as built by the layout script of the stress branch, with
+`signoff run signoff/core.toml --only drc,lvs` and `signoff extract` on the same build.
 
 .. list-table::
    :header-rows: 1
@@ -81,14 +81,14 @@ commit (signoff/core.toml) and by `signoff extract` on the same build.
    * - Check
      - Result
    * - Size
-     - 565.2 um x 620.5 um, 0.351 mm2
+     - 589.0 um x 638.9 um, 0.376 mm2
    * - DRC, the kit's KLayout deck through signoff (`signoff run signoff/core.toml --only drc,lvs,pex`)
      - no violation; density and antenna rules are not run
    * - LVS through signoff, against cells/core.spice and the four block files
      - match
    * - Extraction
      - Magic, capacitance only, through `signoff extract layout/extract.toml core`; scripts/merge_fingers.py joins the
-       807 extracted MOS into 152 devices as the schematic writes them and moves the coupling capacitors under
+       811 extracted MOS into 156 devices as the schematic writes them and moves the coupling capacitors under
        1 fF (about 4% of the coupling) to ground on both nets. signoff's pex check holds that netlist to the
        schematic and to Magic's capacitance.
 
@@ -99,6 +99,11 @@ instead of one at the right-hand side. The latch nodes then carry 40 to 90 fF of
 the row they carried 140 to 160 fF, and the kicks did not flip them. The tracks and spines of the enables keep
 gaps of 1.5 and 2.4 um, because an enable and its complement side by side coupled 150 fF and pulled each other
 past the rails.
+
+The electrode copies and their side-of-reference nodes (low_we, low_ce, high_we, high_ce and the four below nodes)
+keep a gap of 1.2 um to the tracks on either side. They are held by weak or briefly off devices, and with the
+common 0.3 um gap the track of low_ce carried 65 fF to low_we and 52 fF to gate_sink, which lifted it 0.7 V above
+VDD as WE rose. With the wide gaps it carries 22 fF and 13 fF, and the core grew from 0.351 to 0.376 mm2.
 
 Extracted wiring of a few inner nets of the core (all couplings summed):
 
@@ -111,13 +116,13 @@ Extracted wiring of a few inner nets of the core (all couplings summed):
      - Extracted
    * - sink
      - 60 fF
-     - 75 fF
+     - 79 fF
    * - src
      - 60 fF
-     - 144 fF
+     - 146 fF
    * - copy
      - 60 fF
      - 44 fF
    * - highest
      - 60 fF
-     - 354 fF
+     - 384 fF

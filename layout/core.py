@@ -603,6 +603,7 @@ below_hi_we_p        p below_hi_we      high_we        hr               hr      
 below_hi_ce_p        p below_hi_ce      high_ce        hr               hr          0.5     6   1
 below_hi_we_n        n below_hi_we      high_we        vmid             vss           2  0.45   1
 below_hi_ce_n        n below_hi_ce      high_ce        vmid             vss           2  0.45   1
+below_ballast_ce     c below_hi_ce      hr             6
 cehigh_keep_cmd      n cehigh_keep      ce_hs          vmid             vss           1     2   1
 sink_rest_cmd        n vdd              sink_cmd       gate_sink        vss         0.5     2   1
 sink_rest_side       n vdd              below_hi_we    gate_sink        vss         0.5     2   1
