@@ -139,16 +139,17 @@ Xcelow_off_n celow_off celow_on vmid vss sg13_hv_nmos w=1u l=0.45u ng=1   $ off 
 Xcelow_clear celow_on below_hi_ce vmid vss sg13_hv_nmos w=4u l=0.45u ng=1   $ beats the latch and absorbs the falling kick
 
 * ce low stacked gate
-* the follower switches are slowed, so the gate step does not kick the idle middle node past the keeper
+* the follower must lift the gate before the switch reaches its threshold, about 15 ns after the enable. an early
+* gate is harmless, because the keeper still holds the middle node and takes the stack's current into vdd
 Xcelow_rest_cmd vdd celow_off gate_celow vss sg13_hv_nmos w=2u l=0.45u ng=1   $ moves a 40 um gate in ns
 Xcelow_rest_side vdd below_hi_ce gate_celow vss sg13_hv_nmos w=2u l=0.45u ng=1   $ moves a 40 um gate in ns
 Xcelow_rest_pump gate_celow high_ce vdd gate_celow sg13_hv_pmos w=2u l=0.4u ng=1   $ only works with the pump off
-Xcelow_follow_side celow_link below_hi_ce vddf vddf sg13_hv_pmos w=2u l=0.8u ng=1   $ slowed
-Xcelow_follow_cmd gate_celow celow_off celow_link vddf sg13_hv_pmos w=2u l=0.8u ng=1   $ slowed
+Xcelow_follow_side celow_link below_hi_ce vddf vddf sg13_hv_pmos w=2u l=0.4u ng=1   $ lifts a 40 um gate in about 10 ns
+Xcelow_follow_cmd gate_celow celow_off celow_link vddf sg13_hv_pmos w=2u l=0.4u ng=1   $ lifts a 40 um gate in about 10 ns
 
 * ce low keeper
 * released by the switch gate rather than the enable, so it holds the middle node until the switch conducts
-Xcelow_keep_cmd celow_keep celow_gate vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1   $ feeds the switch at its threshold, so the middle node holds until the follower is up
+Xcelow_keep_cmd celow_keep celow_gate vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1   $ holds the middle node within 0.15 V of vdd against the stack's edge current
 Xcelow_keep_side celow_keep ce celow_mid vss sg13_hv_nmos w=6u l=0.45u ng=1   $ as wide as its command device
 Xcelow_keep_on celow_keep celow_gate celow_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ logic, minimum
 

@@ -39,8 +39,10 @@ pump_on t0 t1 t2 t3 t0b t1b t2b t3b ce_gate source_gate source_gateb""".split())
 SUPPLIES = {"vss", "vdd", "vpump"}
 
 
+# the complements follow all the true enables, so no enable runs beside its own complement: a pair side by side
+# over the core's height still coupled 35 fF, and the falling enable pulled its partner 0.24 V below ground
 def shielded(net):
-    return (0 if net in LOGIC else 1 if net in SUPPLIES else 2, net)
+    return (0 if net in LOGIC else 1 if net in SUPPLIES else 2, net in LOGIC and net.endswith("b"), net)
 
 
 def strap_half(net):
@@ -618,8 +620,8 @@ sink_follow_side     p gate_sink        below_hi_we    sink_link        vddf    
 short_rest_pump      p gate_short       high_we        vdd              gate_short    2   0.4   1
 short_follow_cmd     p short_link       short_cmd      vddf             vddf          4   0.4   1
 short_follow_side    p gate_short       below_hi_we    short_link       vddf          4   0.4   1
-celow_follow_side    p celow_link       below_hi_ce    vddf             vddf          2   0.8   1
-celow_follow_cmd     p gate_celow       celow_off      celow_link       vddf          2   0.8   1
+celow_follow_side    p celow_link       below_hi_ce    vddf             vddf          2   0.4   1
+celow_follow_cmd     p gate_celow       celow_off      celow_link       vddf          2   0.4   1
 source_rest_cmd      p gate_source      source_en      vmid             vmid        0.5     2   1
 source_rest_side     p gate_source      below_lo_we    vmid             vmid          2   0.4   1
 source_follow_cmd    p source_link      source_enb     vmidf            vmid          4   0.4   1
