@@ -159,7 +159,10 @@ Xsource_well_src well_source we src well_source sg13_hv_pmos w=1u l=0.4u ng=1   
 Xsource_well_we well_source src we well_source sg13_hv_pmos w=1u l=0.4u ng=1   $ well charge only
 
 * source stacked gate, rest at vmid
-Xsource_rest_cmd gate_source source_en vmid vmid sg13_hv_pmos w=0.5u l=2u ng=1   $ slowed, so turn-off does not kick src
+* the source mirror runs on for 8 to 12 ns after source_en falls, until its driver has turned it off, and src
+* sits a source-gate voltage above the stacked gate meanwhile. the rest device therefore returns the gate over
+* some 40 ns, so src stays near vmid with we low
+Xsource_rest_cmd gate_source source_en vmid vmid sg13_hv_pmos w=0.5u l=10u ng=1   $ returns a 50 um gate in about 40 ns
 Xsource_rest_side gate_source below_lo_we vmid vmid sg13_hv_pmos w=2u l=0.4u ng=1   $ moves a 50 um gate in ns
 Xsource_follow_cmd source_link source_enb vmidf vmid sg13_hv_pmos w=4u l=0.4u ng=1   $ moves a 50 um gate in ns
 Xsource_follow_side gate_source low_we source_link vmid sg13_hv_pmos w=4u l=0.4u ng=1   $ moves a 50 um gate in ns

@@ -102,7 +102,9 @@ rests at its reference. While its stack is commanded on and its electrode lies b
 to the follower level (VDDF for NMOS, VMIDF for PMOS), so that the middle node sits at the reference. For the CE high
 stack the follower is allowed only for about 0.6 us after CE_HIGH rises (an rppd and cap_cmim one-shot), which
 covers the slowest edge, and for the CE low stack only until CE has crossed the reference (a latch set by the
-enable edge and cleared by the sensing). The WE sink and WE source stacks keep the follower through their phases.
+enable edge and cleared by the sensing). The WE sink and WE source stacks keep the follower through their phases. The WE source stacked gate returns to
+VMID over about 40 ns after SOURCE_EN falls, because the source mirror runs on for 8 to 12 ns until its driver has
+turned it off.
 The WE short stack has a follower of its own, set by a latch that WE_LOW kicks, because the short can close on an
 open or forced WE at the rail. The WE sink and WE short followers and their rest devices are commanded by an
 inverter in the high domain on the latch's on node. The kick leaves the latch's off node well above VMID on the
@@ -112,8 +114,9 @@ level while the follower is idle: the command device of the WE sink and WE short
 high link has a rest device to VMID outside the edge window.
 
 Keepers tie the middle node of every stack to its reference while the stack is off and its electrode lies beyond
-the reference. The CE low keeper is 6 um wide, because it feeds the switch at its threshold until the slowed
-follower has lifted the stacked gate. The CE keepers are released by the switch gate rather than by the enable, so the middle node is held
+the reference. The CE low keeper is 6 um wide, so it holds the middle node within 0.15 V of VDD against the
+stack's edge current, and the CE low follower can lift the stacked gate before the switch reaches its threshold.
+The CE keepers are released by the switch gate rather than by the enable, so the middle node is held
 until the switch conducts. A parallel device ties each keeper's inner node to the middle node while the stack
 conducts. The WE source keeper's command device is gated from the VDD domain, so an NMOS shield with its gate on
 VDDF holds its drain near VDD and it stays off while src sits above VDD. Each stacked PMOS has its own n-well, selected to the higher of its source and drain. The CE switch gates

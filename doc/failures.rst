@@ -185,7 +185,11 @@ WE source stack at the end of the anodic phase
   for about 10 ns after SOURCE_EN falls. Its gate returns towards VMID within nanoseconds, while the source mirror
   keeps delivering current until its high-side driver has turned it off, so src charges from 3.63 to 4.05 V with WE
   at 0.07 V. The well follows src through its selector. The whole stress run stays within 3.78 V at typical and
-  3.81 V at fast. Not mended yet.
+  3.81 V at fast. On the extracted core the same edge gave 3.98 V at slow and 3.88 V at typical. Widening the
+  source keeper did not help, because its shield NMOS has only about 1.2 V of gate drive above its source and
+  passes little current. The rest device that returns the stacked gate to VMID is now 0.5/10 um in place of
+  0.5/2 um, so the gate rises over about 40 ns and src stays within 0.15 V of VMID while the mirror runs on
+  (3.73 V peak against 3.94 V at typical with WE forced low).
 
 Source driver's latch loaded by the core's wiring
   With the core drawn and extracted, the source mirror never turned on: the anodic current of the DC balance run was
@@ -225,8 +229,49 @@ Followers late on the drawn wiring
   low latches are now kicked from inverters on VDD and every kick capacitor is larger (480 fF for the sink and
   short latches, 250 fF for CE low). That took the open-electrode short from 4.72 to 4.38 V, but the WE sink keeper
   at the cathodic start with an electrode forced high (4.66 V) and the CE low sensing at the anodic start with the
-  electrodes open (4.33 V) did not move. The CI run on the extracted core gives 4.66, 4.74 and 4.58 V at typical,
-  slow and fast, and the row stays open after these three attempts.
+  electrodes open (4.33 V) did not move. The CI run on the extracted core gave 4.66, 4.74 and 4.58 V at typical,
+  slow and fast after these three attempts.
+
+Follower commanded from a half-flipped latch
+  The waveforms of the CI run showed that the WE sink and WE short latches did flip within a few ns, but only
+  their on nodes settled. The kick left the off node 0.6 to 0.7 V above VMID (about 70 fF of wiring and gates
+  against 480 fF), and the weakest latch device (0.5/10 um) took some 50 ns to pull it down. That node drove the
+  follower's command PMOS on VDDF with only 0.7 V, so the stacked gate reached VDDF some 50 ns after the switch or
+  the sink mirror conducted: 4.66 V across the sink stack at the cathodic start with WE forced high, and 4.38 V
+  across the short stack as the short closed on an open WE. The follower and rest devices of both stacks are now
+  commanded by an inverter in the high domain on the latch's on node (2/0.45 um NMOS to VMID, 0.5/2 um PMOS to
+  HR), which switches as soon as the on node clears VMID by a threshold. With the other repairs below, the
+  stress decks at typical gave 3.85 V at the cathodic start with WE forced high and 3.74 V in the short state with
+  the electrodes open.
+
+Low copy lifted by its neighbour tracks
+  The CE low copy floats while CE lies within a threshold of VDD, because neither its pass device nor its keeper
+  conducts. Its track ran beside low_we (65 fF) and gate_sink (52 fF), so when WE rose at the anodic start with the
+  electrodes open, low_ce went to 4.27 V (4.33 V across the side-of-reference inverter, 4.52 V at slow). The
+  electrode copies and their side-of-reference nodes now keep 1.2 um gaps to their neighbouring tracks (22 and
+  13 fF remain), and each low copy carries 100 fF of cap_cmim to ground. The open deck then gave 3.82 V in the
+  anodic state at typical, and low_ce stayed within 0.26 V of VDD at slow with WE forced high.
+
+CE side node lifted by a CE leap
+  When the CE low switch lets go of a CE forced high, CE leaps by about 4 V in 6 ns. The CE side-of-reference
+  node, held high by a 0.5/6 um PMOS, was lifted 0.25 V above HR before the NMOS pulled it down, 4.23 V from
+  that node to VMID at typical on the first extraction and 3.90 V once the tracks were spaced. 54 fF of cap_cmim
+  from the node to HR now halves the lift.
+
+CE low follower against the switch threshold
+  The CE low follower was slowed (2/0.8 um) so that the gate step did not kick the idle middle node past its 2 um
+  keeper. With the wider layout it lifted the stacked gate only two thirds of the way before the switch reached
+  its threshold, and the middle node dipped to 3.28 V with CE at 7.2 V (3.95 V at typical with WE forced high,
+  3.90 and 3.91 V at fast in the CI run). The keeper is now 6 um, which holds the middle node within 0.15 V of VDD
+  against the stack's edge current, so the follower (2/0.4 um) can lift the gate before the switch conducts. The
+  middle node then stays between 3.50 and 3.65 V through that edge at typical.
+
+Complementary enables still coupled along the spines
+  With the gaps of 1.5 and 2.4 um each enable and its complement still ran side by side over the core's height,
+  35 fF between sink_on and sink_onb. At the end of the cathodic phase the falling sink_on pulled sink_onb 0.24 V
+  below ground while the push inverter's output sat at VMID, 3.88 V at typical and 3.94 V at fast in the open
+  deck. The complements are now ordered after all the true enables, so no pair is adjacent, and the pair couples
+  under 1 fF.
 
 Slow plate edges cost pump efficiency
   A slew-limited predriver was tried to cut the time points of the pump's edges. On the pump block bench at typical

@@ -81,7 +81,7 @@ The figures were measured on build/core.gds as built by the layout script of the
    * - Check
      - Result
    * - Size
-     - 589.0 um x 638.9 um, 0.376 mm2
+     - 598.2 um x 641.3 um, 0.384 mm2
    * - DRC, the kit's KLayout deck through signoff (`signoff run signoff/core.toml --only drc,lvs,pex`)
      - no violation; density and antenna rules are not run
    * - LVS through signoff, against cells/core.spice and the four block files
@@ -98,12 +98,14 @@ that is not a port and has lanes in more than one channel gets a short spine jus
 instead of one at the right-hand side. The latch nodes then carry 40 to 90 fF of extracted wiring; spread over
 the row they carried 140 to 160 fF, and the kicks did not flip them. The tracks and spines of the enables keep
 gaps of 1.5 and 2.4 um, because an enable and its complement side by side coupled 150 fF and pulled each other
-past the rails.
+past the rails. The complements are ordered after all the true enables, so that no enable lies beside its own
+complement. With the gaps alone sink_on and sink_onb still coupled 35 fF along their spines, and the pair now
+couples under 1 fF.
 
 The electrode copies and their side-of-reference nodes (low_we, low_ce, high_we, high_ce and the four below nodes)
 keep a gap of 1.2 um to the tracks on either side. They are held by weak or briefly off devices, and with the
 common 0.3 um gap the track of low_ce carried 65 fF to low_we and 52 fF to gate_sink, which lifted it 0.7 V above
-VDD as WE rose. With the wide gaps it carries 22 fF and 13 fF, and the core grew from 0.351 to 0.376 mm2.
+VDD as WE rose. With the wide gaps it carries 22 fF and 13 fF.
 
 Extracted wiring of a few inner nets of the core (all couplings summed):
 

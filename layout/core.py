@@ -622,7 +622,7 @@ short_follow_cmd     p short_link       short_cmd      vddf             vddf    
 short_follow_side    p gate_short       below_hi_we    short_link       vddf          4   0.4   1
 celow_follow_side    p celow_link       below_hi_ce    vddf             vddf          2   0.4   1
 celow_follow_cmd     p gate_celow       celow_off      celow_link       vddf          2   0.4   1
-source_rest_cmd      p gate_source      source_en      vmid             vmid        0.5     2   1
+source_rest_cmd      p gate_source      source_en      vmid             vmid        0.5    10   1
 source_rest_side     p gate_source      below_lo_we    vmid             vmid          2   0.4   1
 source_follow_cmd    p source_link      source_enb     vmidf            vmid          4   0.4   1
 source_follow_side   p gate_source      low_we         source_link      vmid          4   0.4   1
