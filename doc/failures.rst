@@ -189,7 +189,7 @@ WE source stack at the end of the anodic phase
   source keeper did not help, because its shield NMOS has only about 1.2 V of gate drive above its source and
   passes little current. The rest device that returns the stacked gate to VMID is now 0.5/10 um in place of
   0.5/2 um, so the gate rises over about 40 ns and src stays within 0.15 V of VMID while the mirror runs on
-  (3.73 V peak against 3.94 V at typical with WE forced low).
+  (3.73 V peak against 3.94 V at typical with WE forced low). That state gives 3.71 V at typical and slow.
 
 Source driver's latch loaded by the core's wiring
   With the core drawn and extracted, the source mirror never turned on: the anodic current of the DC balance run was
@@ -241,22 +241,24 @@ Follower commanded from a half-flipped latch
   across the short stack as the short closed on an open WE. The follower and rest devices of both stacks are now
   commanded by an inverter in the high domain on the latch's on node (2/0.45 um NMOS to VMID, 0.5/2 um PMOS to
   HR), which switches as soon as the on node clears VMID by a threshold. With the other repairs below, the
-  stress decks at typical gave 3.85 V at the cathodic start with WE forced high and 3.74 V in the short state with
-  the electrodes open.
+  stress bench on the extracted core gave 3.81 V at the cathodic start with WE forced high and 3.74 V in the short
+  state with the electrodes open at typical, and 3.87, 3.86 and 3.86 V over all its states at typical, slow and
+  fast once the pump is left out. At slow the bench still ends at 4.04 V, across the pump's cross-coupled pair in
+  the open deck, which ngspice finished only on its retry with method=trap.
 
 Low copy lifted by its neighbour tracks
   The CE low copy floats while CE lies within a threshold of VDD, because neither its pass device nor its keeper
   conducts. Its track ran beside low_we (65 fF) and gate_sink (52 fF), so when WE rose at the anodic start with the
   electrodes open, low_ce went to 4.27 V (4.33 V across the side-of-reference inverter, 4.52 V at slow). The
   electrode copies and their side-of-reference nodes now keep 1.2 um gaps to their neighbouring tracks (22 and
-  13 fF remain), and each low copy carries 100 fF of cap_cmim to ground. The open deck then gave 3.82 V in the
+  13 fF remain), and each low copy carries 100 fF of cap_cmim to ground. The open deck then gave 3.81 V in the
   anodic state at typical, and low_ce stayed within 0.26 V of VDD at slow with WE forced high.
 
 CE side node lifted by a CE leap
   When the CE low switch lets go of a CE forced high, CE leaps by about 4 V in 6 ns. The CE side-of-reference
   node, held high by a 0.5/6 um PMOS, was lifted 0.25 V above HR before the NMOS pulled it down, 4.23 V from
   that node to VMID at typical on the first extraction and 3.90 V once the tracks were spaced. 54 fF of cap_cmim
-  from the node to HR now halves the lift.
+  from the node to HR now halves the lift, and that state gives 3.81 V at typical.
 
 CE low follower against the switch threshold
   The CE low follower was slowed (2/0.8 um) so that the gate step did not kick the idle middle node past its 2 um
@@ -271,7 +273,7 @@ Complementary enables still coupled along the spines
   35 fF between sink_on and sink_onb. At the end of the cathodic phase the falling sink_on pulled sink_onb 0.24 V
   below ground while the push inverter's output sat at VMID, 3.88 V at typical and 3.94 V at fast in the open
   deck. The complements are now ordered after all the true enables, so no pair is adjacent, and the pair couples
-  under 1 fF.
+  under 1 fF. The open deck's gap state then gives 3.72 and 3.74 V at typical and fast.
 
 Slow plate edges cost pump efficiency
   A slew-limited predriver was tried to cut the time points of the pump's edges. On the pump block bench at typical
