@@ -81,7 +81,7 @@ The figures were measured on build/core.gds as built by the layout script of the
    * - Check
      - Result
    * - Size
-     - 598.2 um x 641.3 um, 0.384 mm2
+     - 606.2 um x 641.3 um, 0.389 mm2
    * - DRC, the kit's KLayout deck through signoff (`signoff run signoff/core.toml --only drc,lvs,pex`)
      - no violation; density and antenna rules are not run
    * - LVS through signoff, against cells/core.spice and the four block files
