@@ -85,4 +85,27 @@ cwire_ce ce vss 150f
 * name because the pump has no pins for them
 cwire_bottom_a xpump.bottom_a vss 0.75p
 cwire_bottom_b xpump.bottom_b vss 0.75p
+
+* local wiring inside the rail discharge and the phase watchdog, about 40 um of metal1 a node
+* these nodes sit between off devices while their blocks idle, and without any capacitance the first Newton
+* iterate of a supply edge could throw them volts past a rail
+cwire_discharge_tail xdischarge.tail vss 5f
+cwire_discharge_sense_top xdischarge.sense_top vss 5f
+cwire_discharge_reference_top xdischarge.reference_top vss 5f
+cwire_discharge_sense xdischarge.sense vss 5f
+cwire_discharge_reference xdischarge.reference vss 5f
+cwire_discharge_lift xdischarge.lift vss 5f
+cwire_discharge_pull xdischarge.pull vss 5f
+cwire_watchdog_quiet xwatchdog.quiet vss 5f
+cwire_watchdog_held xwatchdog.held vss 5f
+cwire_watchdog_idle xwatchdog.idle vss 5f
+cwire_watchdog_copy_drain xwatchdog.copy_drain vss 5f
+cwire_watchdog_copy_source xwatchdog.copy_source vss 5f
+cwire_watchdog_copy_top xwatchdog.copy_top vss 5f
+cwire_watchdog_late xwatchdog.late vss 5f
+cwire_watchdog_expired xwatchdog.expired vss 5f
+cwire_watchdog_restb_link xwatchdog.restb_link vss 5f
+cwire_watchdog_restb xwatchdog.restb vss 5f
+cwire_watchdog_shortb_link xwatchdog.shortb_link vss 5f
+cwire_watchdog_shortb xwatchdog.shortb vss 5f
 .ends stimulator

@@ -64,7 +64,8 @@ Blocks
      - Clamps VPUMP to about twice VDD when VDD falls faster than the rail. A PMOS pair compares VMID with VDD from
        a 3 uA tail that comes from VPUMP and is gated by VDD, so it draws nothing with the pump off and keeps
        working once VDD has gone. A mirrored reference current gives a dead zone, and the dump starts about 15 mV
-       above VDD (VMID rests 20 to 100 mV below VDD in use). A 50:1 PMOS mirror then dumps VPUMP into VDD at 1.5 to
+       above VDD (VMID rests 20 to 100 mV below VDD in use). The excess over the dead zone is mirrored 20 times (up
+       to 60 uA) into a PMOS diode on VPUMP, and a 50:1 PMOS mirror from that diode dumps VPUMP into VDD at 1.5 to
        2.3 mA, and a cascode from the tail keeps its low side near VMID, so each device holds about half the rail.
        It is a clamp, not a latch, so a brown-out recovers by itself.
    * - dac
@@ -161,8 +162,8 @@ In benches it runs in ngspice's d_cosim under Icarus with its clock inside the d
 Trim
 ----
 
-The production trim runs at 27 C and 3.3 V at the corner's process. One DC balance run (a short transient with
-static pins, VPUMP forced at 2 x VDD - 0.25 V, WE held at 2 x VDD - 0.95 V in the cathodic state and 0.7 V in the
+The production trim runs at 27 C and 3.3 V at the corner's process. One DC balance run (a short transient whose
+enables rise only after the supplies have settled, VPUMP forced at 2 x VDD - 0.25 V, WE held at 2 x VDD - 0.95 V in the cathodic state and 0.7 V in the
 anodic) steps TRIM through all sixteen codes in its cathodic phase, 0.8 us each and read over the last 0.4 us, and
 reads the source once in its anodic phase, because the source mirror carries no trim. The code nearest the balance
 is taken, with the DC charge of one step over 20 us. One pulse at that code with the sequencer, VPUMP still held and

@@ -368,8 +368,9 @@ part in them and who read only the specification and the changed plan, by hand c
    * - The detector's release level at the worst corner is 35 mV under the 1.08 V minimum of VDDL, with no mismatch
        counted; 3 sigma of its small sense pair could take the rest away.
      - moderate
-     - Open, on the pending list: a mismatch run of the detector is not done.
-     - A 20-seed run of the detector and one shifter at ss, -20 C, 3.6 V.
+     - Measured, no change needed. Over the eight corners at 3.0 and 3.6 V the release is highest at ss, -20 C,
+       3.6 V (1.044 V); over 20 seeds there it lies between 1.019 and 1.066 V, under 1.08 V in every seed.
+     - Block bench vddl_detector, rows detector_release and detector_release_mismatch (make crossings).
    * - A pumped pulse costs about 59,000 time points.
      - note
      - The pumped benches run in parallel; CPU a bench and corner is recorded.
@@ -379,3 +380,63 @@ The reader worked through the compliance budget at slow (about 4.8 V cathodic an
 (about 1.3 us), supply power (about 1.3 mW), the CE high one-shot at the low end of the passives' spread, the
 off-state stack division and the coupling kicks into the drawn wiring, and found them sound, as well as a stopped
 pump clock, VDDL absent at power-up and an open electrode.
+
+Review of the fifth changed plan
+--------------------------------
+
+The phase watchdog, the complete shifter rest, the rail discharge, the bridge repairs for the drawn wiring and the
+trim staircase were reviewed against the specification by one reader who had no part in them and who read only the
+specification and the changed plan. The reader worked by hand and ran one small deck of its own timer at typical,
+with device sizes of its own choice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - A DC balance run with static pins starts with its requests high, so the timer sits at the rail in the
+       operating point, the watchdog has tripped from the start, and the trim reads no sink current.
+     - serious
+     - None needed in the circuit. No bench holds a request high at its operating point: every bench raises its
+       enables only after the supplies and VDDL have settled, and the longest held request (compliance) lasts
+       23.9 us, the trim staircase 12.8 us. The plan now says so.
+     - Core, mismatch and pulse benches (trim code 0 at the three corners, as before).
+   * - A tester's DC measurement with static pins lasts milliseconds, but the watchdog rests the bridge after 60 to
+       88 us. No pin shows the expiry, and a phase cut by the watchdog followed by a full opposite phase once the
+       clock resumes leaves 6 to 10 nC that the SoC cannot see. At 157.5 uA a stuck phase gives up to 13.7 nC.
+     - moderate
+     - Integration rules in the README: a request must fall within 59 us, and a tester reads currents within that
+       time (the trim staircase reads each code in 0.8 us). An expiry flag for the SoC is not built, on the list
+       of open items.
+     - Bench clock_loss at the three corners.
+   * - The timer trips without hysteresis. Its ramp of 12.5 mV/us takes about 9 us through the sense stage's
+       transition, so about 5 mV of disturbance near the trip can toggle the rest while a request stays high.
+     - moderate
+     - Open, on the list of open items. The clock_loss bench shows one clean rest at each corner, but it does not
+       disturb the timer. A latch set by the expiry and cleared when every request is low is proposed.
+     - Bench clock_loss at the three corners.
+   * - The plan's rail discharge current does not follow from its numbers: a 3 uA tail into a 50:1 mirror gives
+       150 uA, not 1.5 to 2.3 mA, too little for a 1 us fall.
+     - moderate
+     - The plan left out a stage. The excess over the dead zone is mirrored 20 times (up to 60 uA) into the dump
+       diode, and the 50:1 mirror makes 1.5 to 2.3 mA of it. The plan now gives that stage.
+     - Bench power_down at the three corners (3.72, 3.74 and 3.71 V at most).
+   * - A VDD fall in 300 ns or less overstresses devices, and nothing requires PUMP_EN low before VDD falls.
+     - note
+     - Integration rule in the README (PUMP_EN low at least 40 us before VDD is removed, or a fall of at least
+       1 us); the fast fall stays on the list of open items.
+     - Block run of the discharge at fast.
+   * - With an electrode forced to twice VDD the midrail takes VMID to about VDD, inside the 15 mV dead zone, and a
+       tripped dump would draw 1.5 to 2.3 mA from VPUMP for as long as the forcing lasts.
+     - note
+     - Not shown either way. The stress bench forces both electrodes to twice VDD with the discharge in the netlist,
+       and its device voltages count the result, but the dump current is not measured yet (on the list of open
+       items).
+     - Stress bench at the three corners.
+
+The reader did not check the trip point of the follower inverters in the high domain, the crowbar current of the
+wider CE low keeper, the effect of the low copies' capacitors, the shifters' flip level with the added series device,
+the rail discharge's stability and start-up, the pump, the layout, the sequencer or the CPU time.
