@@ -414,3 +414,11 @@ Sign-off over its time
   place of 91 us, and the relative tolerance is 1e-3 in place of 3e-4. A whole pulse at typical with trapezoidal
   integration at 1e-3 gave the charge error and mismatch of the gear run at 3e-4 within 0.01 percentage point, and
   a pump efficiency of 81.1% against 82.0%.
+
+False peak from trapezoidal retries
+  The stress deck with the electrodes open at slow stopped with a time step too small, and its first retry with
+  trapezoidal integration at the deck's 2 ns step read 4.04 V across the pump's cross-coupled pair, which failed the
+  overstress row. The same deck gave 3.836 V with gear at 1 ns and 3.828 V with trapezoidal integration at 0.5 ns, so
+  the peak was trapezoidal ringing at the plate edges. Runs that look for a device's largest voltage (stress,
+  power_down, the forced runs of clock_loss) now retry with gear at 1 ns first and use trapezoidal integration only
+  at 0.5 ns.

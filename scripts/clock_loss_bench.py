@@ -127,7 +127,7 @@ def main():
         def simulate(electrode):
             text = deck(setup, f"cathodic enables held, {electrode} forced high", FORCED_STOP, FORCED_STEP,
                         electrode, nodes)
-            spicerun.run(text, folder / f"forced_{electrode}", "clock_loss")
+            spicerun.run(text, folder / f"forced_{electrode}", "clock_loss", spicerun.PEAK_FALLBACKS)
             return electrode
 
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -108,7 +108,8 @@ def run(setup, folder):
     holds header, netlist and root."""
     folder = Path(folder)
     devices = macro_devices(setup)
-    log, seconds = spicerun.run(deck(setup, stress.node_names(devices)), folder, "power_down")
+    log, seconds = spicerun.run(deck(setup, stress.node_names(devices)), folder, "power_down",
+                                   spicerun.PEAK_FALLBACKS)
     wave = rawfile.last(folder / "power_down.raw")
     return stress.scan(wave, devices, windows()), seconds
 

@@ -46,6 +46,10 @@ def failures(log):
 FALLBACKS = (("", None), (".options method=trap", None), ("", 2e-9), (".options method=trap", 2e-9),
              (".options method=gear reltol=3e-4", None), (".options method=trap trtol=1", None), ("", 1e-9),
              (".options method=trap", 1e-9), (".options method=gear reltol=3e-4", 1e-9))
+# trapezoidal integration rings at the pump's plate edges with a 2 ns step and reads 0.2 V too high on the cross-coupled
+# pair (4.04 V against 3.83 V at 0.5 ns), so runs that look for a device's largest voltage use it only at 0.5 ns
+PEAK_FALLBACKS = (("", None), ("", 1e-9), (".options method=trap", 0.5e-9), ("", 0.5e-9),
+                  (".options method=gear reltol=3e-4", 0.5e-9))
 STEP_FAILURE = re.compile(r"timestep too small", re.I)
 
 # runs repeated under a later setting since the bench started
@@ -78,9 +82,9 @@ def limit_step(deck, step):
     return TRAN.sub(cut, deck, count=1)
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, fallbacks=FALLBACKS):
     """Write deck as NAME.sp in folder, run it there and return (log text, CPU seconds). A run that stops with a
-    time step too small is repeated with the next setting of FALLBACKS, written before the deck's .control; every
+    time step too small is repeated with the next setting of fallbacks, written before the deck's .control; every
     attempt keeps its deck and log, and each repeat adds one to retries."""
     global retries
     folder = Path(folder)
@@ -88,7 +92,7 @@ def run(deck, folder, name):
     if "\n.control" not in deck:
         raise SpiceError(f"the deck {name} has no .control section")
     seconds, tried, stopped = 0.0, set(), None
-    for attempt, (options, step) in enumerate(FALLBACKS):
+    for attempt, (options, step) in enumerate(fallbacks):
         stem = name if not attempt else f"{name}.retry{attempt}"
         path = folder / f"{stem}.sp"
         text = deck.replace("\n.control", f"\n{options}\n.control", 1) if options else deck

@@ -237,7 +237,7 @@ def main():
     # one run folder a worker, and each ngspice on one thread through the header
     def simulate(job):
         name, deck, prefix = job
-        spicerun.run(deck, folder / name, "stress")
+        spicerun.run(deck, folder / name, "stress", spicerun.PEAK_FALLBACKS)
         return name, prefix
 
     results = {}

@@ -188,6 +188,18 @@ def test_a_setting_that_leaves_the_deck_as_it_was_is_not_run_again(tmp_path, mon
     assert (tmp_path / "case.retry4.sp").exists()
 
 
+def test_peak_runs_use_trapezoidal_integration_only_at_a_fine_step(tmp_path, monkeypatch):
+    import spicerun
+
+    assert all(step is not None and step <= 0.5e-9 for options, step in spicerun.PEAK_FALLBACKS if "trap" in options)
+    calls = stopping_ngspice(monkeypatch, 2)
+    spicerun.run("* deck\nr1 a 0 1\n.control\ntran 1n 10u 0 2n\n.endc\n.end\n", tmp_path, "case",
+                 spicerun.PEAK_FALLBACKS)
+    assert len(calls) == 3
+    assert "tran 1n 10u 0 1e-09\n" in calls[1] and ".options" not in calls[1]
+    assert "tran 1n 10u 0 5e-10\n" in calls[2] and ".options method=trap\n.control" in calls[2]
+
+
 def test_retries_count_only_the_runs_repeated(tmp_path, monkeypatch, capsys):
     import spicerun
 
