@@ -122,8 +122,11 @@ running) left VPUMP at 5.13, 4.42 and 5.50 V 1 us after VDD began to fall, and 4
 | WE, CE | electrode | 0 to 2 x VDD | electrode pair |
 
 While VDDL is absent, or has sagged below 0.80 to 1.01 V, the level shifters hold every enable off and the WE and
-CE shorts on, so the logic supply may rise after VDD and fall before it. VDD must not fall while VPUMP is charged:
-disable the pump and wait about 40 us first.
+CE shorts on, so the logic supply may rise after VDD and fall before it. A drive request (SINK_EN, SOURCE_EN or
+CE_HIGH) held longer than 59 us is ended by the phase watchdog, which holds every enable at rest until all three
+requests are low, so a phase must end within 59 us and a tester must read currents within that time. The rail
+discharge clamps VPUMP to twice VDD when VDD falls in 1 us or more. For a faster loss of VDD, disable the pump and
+wait about 40 us first.
 
 ## Use
 
@@ -153,7 +156,7 @@ and writes doc/crossing_results.rst. Neither runs in CI.
 | layout/ | the layout script of the core, its picture script and the configuration that extracts it |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | plain decks of the compliance and startup benches, the production trim configuration, and the block benches with their own configuration under benches/blocks |
-| scripts/ | the command benches (pulse, stress, mismatch, startup, supply, power_down, core, trim), the measurement code they share, the finger merge of the extraction and the results table generator |
+| scripts/ | the command benches (pulse, stress, mismatch, startup, supply, power_down, clock_loss, core, trim), the measurement code they share, the finger merge of the extraction and the results table generator |
 | tests/ | tests of the measurement code; tests/faults holds the planted faults |
 | signoff/ | the two sign-off configurations, the copied specification limits and the list of open items |
 | doc/ | architecture, design review, design failures, layout, trim and crossing records |
