@@ -63,6 +63,16 @@ def _loaded(level):
     return f"pwl(0 0 {LOADED:g} 0 {LOADED + 3e-9:g} {{vddl}})"
 
 
+def logic_levels(points):
+    """A pwl source from [(time, 0 or 1), ...] on the logic supply, each level held until its edge of 3 ns."""
+    text = []
+    for index, (moment, level) in enumerate(points):
+        if index:
+            text.append(f"{moment:g} {{{points[index - 1][1]}*vddl}}")
+        text.append(f"{moment + 3e-9 if index else 0:g} {{{level}*vddl}}")
+    return f"pwl({' '.join(text)})"
+
+
 def code_word(code):
     lines = []
     for bit, level in enumerate(code_bits(code)):
@@ -94,12 +104,7 @@ def stepped_trim(trims, start, dwell):
         points = [(0, 0), (LOADED, words[0][bit])]
         for step, word in enumerate(words[1:], start=1):
             points.append((start + step * dwell, word[bit]))
-        text = []
-        for index, (moment, level) in enumerate(points):
-            if index:
-                text.append(f"{moment:g} {{{points[index - 1][1]}*vddl}}")
-            text.append(f"{moment + 3e-9 if index else 0:g} {{{level}*vddl}}")
-        lines.append(f"vtrim{bit} trim{bit}_source 0 pwl({' '.join(text)})")
+        lines.append(f"vtrim{bit} trim{bit}_source 0 {logic_levels(points)}")
         lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
     return "\n".join(lines)
 
@@ -139,12 +144,7 @@ def static_pins(levels):
             if len(points) > 1 and points[1][0] <= LOADED:
                 raise ValueError(f"pin {pin} changes before the logic supply has settled")
             points = [(0, 0), (LOADED, 1), *points[1:]]
-        text = []
-        for index, (moment, level) in enumerate(points):
-            if index:
-                text.append(f"{moment:g} {{{points[index - 1][1]}*vddl}}")
-            text.append(f"{moment + 3e-9 if index else 0:g} {{{level}*vddl}}")
-        lines.append(f"v{pin} seq_{pin} 0 pwl({' '.join(text)})")
+        lines.append(f"v{pin} seq_{pin} 0 {logic_levels(points)}")
         lines.append(f"r{pin} seq_{pin} {pin} 1k")
     return "\n".join(lines)
 
