@@ -8,7 +8,9 @@ supply.
 
 ```
  VDDL logic pins --> level shifters --> VDD-domain enables ----------------------+
+                    phase_watchdog: rests the enables after 60 to 88 us           |
  CLK 5 MHz -------> pump (current-limited doubler, cap_cmim) -------> VPUMP ------+
+                    rail_discharge: clamps VPUMP to 2 x VDD when VDD falls        |
  IREF 10 uA ------> dac 4 bit --> sink_mirror + trim --+                          |
                                   +-- copy --> source_mirror on VPUMP             |
                     midrail: VMID = max(VPUMP, WE, CE)/2, replica gate levels     |
@@ -20,7 +22,9 @@ In the cathodic phase the working electrode (WE) sinks the DAC current through t
 electrode (CE) is switched to VPUMP. In the anodic phase WE sources the same current from the source mirror on
 VPUMP while CE is switched to ground. The source mirror is fed by a gain-1 copy of the sink mirror's input, so the
 DAC cancels between the phases at every code. A 4-bit signed trim scales the sink gain in steps of 0.5%. Between
-pulses both electrodes are shorted to ground. The sequencer (rtl/sequencer.sv) runs the phases from a 10 MHz clock
+pulses both electrodes are shorted to ground. A phase watchdog returns the bridge to that rest state when a drive
+request outlasts any phase, as a stopped sequencer clock would leave it, and a rail discharge takes VPUMP down with
+VDD when the supply is lost. The sequencer (rtl/sequencer.sv) runs the phases from a 10 MHz clock
 on the logic supply.
 
 ## Results
