@@ -17,7 +17,7 @@ Xhold_yb vdd yb vdd vdd sg13_hv_pmos w=2u l=2u ; about 20 fF, keeps yb within it
 Xrest y missing vss vss sg13_hv_nmos w=2u l=0.45u ; overrides Xload_y
 * an input held high during rest would keep yb low as well, and the high-side drivers then see only one of
 * their two turn-off kicks, so the rest also opens the pull-down of yb
-Xrest_invert_p restb missing vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic, minimum
+Xrest_invert_p restb missing vdd vdd sg13_hv_pmos w=0.3u l=4u ; weak, so the link falls over about 4 ns at release
 Xrest_invert_n restb missing vss vss sg13_hv_nmos w=0.5u l=0.45u ; logic, minimum
 Xpull_yb_enable pull_yb_link restb vss vss sg13_hv_nmos w=8u l=0.45u ; twice the pull-down, so the flip barely slows
 Xlink_rest pull_yb_link restb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ; no floating node during rest
