@@ -33,6 +33,7 @@ def main():
     print(f"trim_code = {code}")
     print(f"i_sink_ua = {sink * 1e6:.4f}")
     print(f"i_source_ua = {source * 1e6:.4f}")
+    print(f"balance_pct = {measure.mismatch_pct(sink, source):.4f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"retries = {spicerun.retries}")
 
