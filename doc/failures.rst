@@ -152,6 +152,17 @@ Shorts closed with the drives
   10 ns, because its follower engaged while the sink was still turning off. The watchdog now rests the short
   shifters about 120 ns after the drive shifters, as the sequencer orders them (3.80 V).
 
+Link node slammed at the rest release
+  The series device that opens a shifter's pull-down during rest holds its link node at VDD, and at the release it
+  turned on within 1 ns and pulled the link to ground. In level_shifter_high the link is the source of the output
+  pull-down, whose gate (the inverted input on VDDL) is held only by the input inverter, so the edge kicked that gate
+  0.37 V below ground while the output stood at VDD: 3.97 V from gate to drain on the WE_LOW shifter as the logic
+  supply settled (stress bench in the CI run on commit 3690ce2, 3.9655 V at typical and 3.9347 V at fast). The same
+  edge stopped the balance runs at slow with a time step too small at 2.54 us, so that several mismatch samples
+  needed four retries. The inverter that drives the enable's gate now pulls up through a 0.3/4 um PMOS, so the link
+  falls over about 4 ns. On a one-shifter deck at typical and 3.6 V the kick went from -0.21 V to -0.035 V, and the
+  balance run that had stopped at 2.54 us passed that point.
+
 Solver stop at the trip
   A feedback device that lifted the timer at the trip stopped the solver with a time step too small, and without
   it the run still stopped at the trip under gear and passed only with trapezoidal integration. The trip now has
