@@ -433,3 +433,11 @@ False peak from trapezoidal retries
   the peak was trapezoidal ringing at the plate edges. Runs that look for a device's largest voltage (stress,
   power_down, the forced runs of clock_loss) now retry with gear at 1 ns first and use trapezoidal integration only
   at 0.5 ns.
+
+Benches past their time limits under load
+  In the CI run on commit 3690ce2 every core carried more than one job for most of the run (both configurations,
+  three stress workers a corner, 20 mismatch seeds and the copy-branch fault rerunning them), and each job ran at
+  about half its speed on a quiet machine. The pumped pulse at slow passed its 90-minute limit, the startup run at
+  slow its 75-minute one and the clock_loss run at slow its 30-minute one, so their rows gave no value at slow. The
+  copy-branch fault now runs on the short core row, the stop site at the rest release that repeated most balance
+  runs is gone, and the pumped benches may run for 120 minutes, clock_loss and power_down for 60.

@@ -71,8 +71,9 @@ resistors as two of 20 um.
 Results
 -------
 
-The figures were measured on build/core.gds as built by the layout script of the stress branch, with
-`signoff run signoff/core.toml --only drc,lvs` and `signoff extract` on the same build.
+The figures were measured on build/core.gds as built by the layout script of commit 3690ce2, in the CI run of that
+commit (signoff/core.toml), and again by `signoff run signoff/core.toml` on the final commit, whose layout script is
+the same.
 
 .. list-table::
    :header-rows: 1

@@ -29,53 +29,59 @@ on the logic supply.
 
 ## Results
 
-The figures below come from the one run of .ci/run on a clean clone of commit 2d91334 with an empty HOME, on 8
+The figures below come from the one run of .ci/run on a clean clone of commit 3690ce2 with an empty HOME, on 8
 cores, with the core drawn and extracted (Magic, capacitance only, fingers joined and coupling under 1 fF moved to
-ground) and every other block on schematic transistors with estimated wire loads. The run took 4,111 s (68.5 minutes; the configuration of the core took 688 s beside it), and the
-two configurations ended SIGNOFF PASS (core) and SIGNOFF OPEN (stimulator, 10 of 17 items passed, every failure on the list of open items). The later commits change documents, open items, the trim and crossing targets
-with their table generator and its tests, how .ci/run keeps the log of a configuration whose sign-off fails, and a
-parameter name in the balance module; the cells, layout and bench decks are those of 2d91334. The schematic column repeats the CI run on commit cdf3cfb,
-before the bridge repairs and the drawn core, for comparison only.
+ground) and every other block on schematic transistors with estimated wire loads. The run did not end green. Its tests passed, and signoff/core.toml ended SIGNOFF PASS, but the sign-off of signoff/stimulator.toml reported errors: with every core busy each job ran at about half speed, and the pulse, startup and clock_loss benches at slow passed their time limits of 90, 75 and 30 minutes, so their rows gave no value at slow. Its spec stage took 6,703 s. The other rows at slow, and every row at typical and fast, gave the figures below, and every row that failed outright is on the list of open items.
+
+Three changes came after that run, checked by the runs named here and not by a whole sign-off. The release of
+the shifters' rest kicked the WE_LOW shifter's inverted input below ground as the logic supply settled, which gave
+the 3.97 and 3.93 V of the stress row at typical and fast in the CI run and stopped many balance runs at slow. The
+rest now releases over about 4 ns (`signoff sim signoff/stimulator.toml stress` on the final commit: 3.8774 V at
+typical, 3.8582 V at fast). The copy-branch fault moved from the 20-seed row to a source-to-sink balance row of
+the core configuration at the three corners, because the fault reran all 20 seeds; `signoff run signoff/core.toml`
+on the final commit ended SIGNOFF PASS with all four faults caught. The trimmed DC balance of the core was 0.0128,
+0.0012 and 0.0419% at typical, slow and fast there. The pumped benches may now run for 120 minutes and the clock_loss and power_down benches for 60.
 
 | Row | Limit | Typical | Slow | Fast | Schematic, cdf3cfb (typ / slow / fast) |
 |---|---|---|---|---|---|
-| Phase charge error, whole macro (pulse) | at most 5% | 0.67% | 0.36% | 1.21% | 0.60 / 0.26 / 1.15% |
-| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA | 150.3 uA | 151.2 uA | 150.5 / 150.3 / 151.2 uA |
-| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.060% | 0.050% | 0.159% | 0.188 / 0.051 / 0.322% |
-| Supply power, worse phase (pulse) | at most 3.2 mW | 1.76 mW | 1.54 mW | 2.00 mW | 1.76 / 1.54 / 2.00 mW |
-| Pump efficiency (pulse) | at least 65% (stretch) | 77.3% | 78.5% | 75.9% | 77.3 / 78.5 / 75.9% |
+| Phase charge error, whole macro (pulse) | at most 5% | 0.69% | not measured | 1.24% | 0.60 / 0.26 / 1.15% |
+| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA | not measured | 151.2 uA | 150.5 / 150.3 / 151.2 uA |
+| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.068% | not measured | 0.172% | 0.188 / 0.051 / 0.322% |
+| Supply power, worse phase (pulse) | at most 3.2 mW | 1.79 mW | not measured | 2.04 mW | 1.76 / 1.54 / 2.00 mW |
+| Pump efficiency (pulse) | at least 65% (stretch) | 77.5% | not measured | 76.2% | 77.3 / 78.5 / 75.9% |
 | Cathodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.68 V | 6.11 / 5.49 / 6.68 V |
-| Anodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.61 V | 6.04 / 5.48 / 6.61 V |
-| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 4.66 V, open | 4.74 V, open | 4.58 V, open | see below |
-| Pump rise to 90% (startup) | at most 5 us | 1.60 us | 1.83 us | 1.38 us | 1.58 / 1.81 / 1.36 us |
-| Stray charge up to the first phase (startup) | at most 3 pC | 0.33 pC | 0.39 pC | 0.27 pC | 0.16 / 0.13 / 0.21 pC |
-| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.47% worst, 2.30% untrimmed | | 0.38% worst |
+| Anodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.60 V | 6.04 / 5.48 / 6.61 V |
+| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 3.97 V, open (3.8774 V after the shifter change) | 3.99 V, open (not run again) | 3.93 V, open (3.8582 V after the shifter change) | see below |
+| Pump rise to 90% (startup) | at most 5 us | 1.61 us | not measured | 1.39 us | 1.58 / 1.81 / 1.36 us |
+| Stray charge up to the first phase (startup) | at most 3 pC | 0.20 pC | not measured | 0.16 pC | 0.16 / 0.13 / 0.21 pC |
+| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.288% worst, 1.544% untrimmed | | 0.38% worst |
 | Sink current of the core after the DC trim (core) | 142.5 to 157.5 uA | 150.5 uA | 150.3 uA | 151.1 uA | |
+| Largest device voltage at 3.6 V, loss of VDD (power_down) | at most 3.9 V (own row) | 3.70 V | 3.73 V | 3.68 V | |
+| VPUMP within 1 V of VDD after the loss (power_down) | at most 10 us (own row) | 2.43 us | 2.55 us | 1.98 us | |
+| Phase start to rest, enables held (clock_loss) | 30 to 150 us (own row) | 74.0 us | not measured | 60.1 us | |
 
-The overstress row is open on the extracted core. With the electrodes open or an electrode forced high, some of the
-bridge's followers engage late at a state change on the drawn wiring, and a keeper or sensing device sees 4.3 to
-4.7 V for a few ns. The first repaired bridge gave 3.815, 3.836 and 3.854 V at typical, slow and fast on the schematic (`signoff sim
-... stress` before the layout; the later changes for the drawn wiring were not run on the schematic), so the fault
-lies in the timing of the followers on the drawn wiring. The
-three attempts on it are recorded in doc/failures.rst, and the row stays on the list of open items.
+The overstress row stays on the list of open items until the whole sign-off has run with the shifter change. On the
+final commit the bridge and mirrors stay under 3.88 V at typical; the worst device there is a stacked device of the
+core from drain to source with WE forced high in the anodic phase. In the CI run at slow only the WE_LOW and CE_LOW shifters exceeded 3.87 V (3.947 V, 2.63 us into the run, as the logic supply settled), on a scan of every device of two of its decks; the bridge stayed at 3.87 V.
 
-The drawn core is clean in the kit's DRC deck, matches in LVS, and measures 565.2 um x 620.5 um (0.351 mm2) (doc/layout.rst, doc/core.png).
-Its configuration (signoff/core.toml) ended SIGNOFF PASS, with its three planted faults caught: a DAC cell of the
-wrong size and a DAC cell steered with the wrong polarity, both by the core's full-scale row, and a mirror dummy
-tied to a live net, by LVS.
+The drawn core is clean in the kit's DRC deck, matches in LVS, and measures 606.2 um x 641.3 um (0.389 mm2)
+(doc/layout.rst, doc/core.png). Its configuration (signoff/core.toml) ended SIGNOFF PASS in the CI run with three
+planted faults caught (a DAC cell of the wrong size and a DAC cell steered with the wrong polarity, both by the
+core's full-scale row, and a mirror dummy tied to a live net, by LVS), and again on the final commit with the fourth,
+the copy branch drawn and netlisted with 36 fingers, caught by the balance row.
 
 Supply current at full scale, extracted core. The phases come from the pulse bench of the CI run. The idle states
-come from the supply bench run by `signoff sim signoff/stimulator.toml supply` on commit 7699e89, whose cells equal
-those of 2d91334, because the whole sign-off does not run a bench that no row uses. VDDL draws 0.05 to 0.09 uA in
-every state.
+come from the supply bench run by `signoff sim signoff/stimulator.toml supply` on commit 7699e89, before the phase
+watchdog and the rail discharge, which add under 0.5 nA and nothing while idle with the pump off, about 3 uA from
+VPUMP while the pump runs, and about 4.5 uA during a phase. VDDL draws 0.05 to 0.09 uA in every state.
 
 | State | Typical | Slow | Fast |
 |---|---|---|---|
 | Idle, pump off, shorts on (VDD / VDDL) | 48.9 uA / 0.07 uA | 46.9 uA / 0.05 uA | 51.6 uA / 0.09 uA |
 | Idle, pump on (VDD / VDDL) | 237.9 uA / 0.07 uA | 220.5 uA / 0.05 uA | 258.6 uA / 0.09 uA |
-| Cathodic phase (VDD) | 480 uA | 460 uA | 504 uA |
-| Gap (VDD) | 252 uA | 235 uA | 272 uA |
-| Anodic phase (VDD) | 534 uA | 515 uA | 557 uA |
+| Cathodic phase (VDD) | 490 uA | not measured | 514 uA |
+| Gap (VDD) | 257 uA | not measured | 278 uA |
+| Anodic phase (VDD) | 543 uA | not measured | 567 uA |
 
 An implant idles more than 99% of the time, so the idle current with the pump off sets the average drain. Most of
 it is the DAC's full-scale cells, which stay on into the sink mirror's input, and the reference side. The midrail
@@ -83,33 +89,38 @@ divider and the VDDF feed add about 10 uA while VPUMP is up, and the VDDL detect
 is later work.
 
 CPU seconds of each bench and corner in the CI run (retries, the runs repeated after a time step too small, in
-parentheses). During its first 35 minutes the trim and block configurations ran beside it at the lowest priority,
-and during its last 8 minutes the supply and power_down benches, so its wall time is an upper bound. It is over the
-60-minute target, because each pumped bench at slow takes 34 to 48 minutes of CPU.
+parentheses). For most of the run the machine carried more runnable processes than cores (checking runs of the
+later changes ran beside it), and the startup bench at typical took 1,506 s here against 764 s alone, so these
+figures are about twice the CPU of a quiet machine.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| pulse | 1,016 (0) | 2,588 (2) | 1,003 (0) |
-| compliance | 597 (0) | 2,278 (2) | 583 (1) |
-| stress, six decks three at a time | 1,258 (0) | 2,854 (1) | 1,123 (1) |
-| startup | 835 (0) | 2,061 (0) | 759 (0) |
-| core (signoff/core.toml) | 110 (0) | 182 (3) | 106 (0) |
-| supply (signoff sim, commit 7699e89) | 188 (0) | 507 (0) | 196 (0) |
-| power_down (signoff sim, commit 7699e89) | 87 (0) | 245 (0) | 88 (0) |
+| pulse | 986 (0) | stopped at its 90-minute limit | 953 (0) |
+| compliance | 579 (0) | 3,605 (0) | 449 (1) |
+| stress, six decks three at a time | 1,294 (0) | 8,323 (0) | 1,660 (1) |
+| startup | 1,506 (0) | stopped at its 75-minute limit | 1,506 (0) |
+| power_down | 169 (0) | 1,055 (0) | 427 (1) |
+| clock_loss | 388 (0) | stopped at its 30-minute limit | 1,255 (0) |
+| core (signoff/core.toml) | 51 (0) | 125 (1) | 95 (2) |
+| mismatch, 20 seeds | | 7,744 in all (32 retries) | |
 
-Production trim (`make trim` on commit 7699e89, whose cells equal those of 2d91334, extracted core): the code that
-nulls source against sink at 27 C and 3.3 V is 0 at every process corner (tt, ss, ff, sf, fs). Held from 3.0 to
-3.6 V and -20 to 85 C, the DC source-to-sink mismatch stays under 0.084%, and one pulse on the held rail at the
-worst condition gives a charge mismatch of at most 0.181% (doc/trim_results.rst).
+The trim that each balance-based bench runs first is now one staircase run, in which TRIM steps through all sixteen
+codes in the cathodic phase, in place of a bisection of five to six runs. The core bench at typical took 25 s with it
+against 110 s before, with the same trim code and sink current (`signoff sim signoff/core.toml core`).
 
-Crossings (`make crossings` on the same commit, every block on schematic transistors, at the three corners and at
-ff 3.0 V 85 C, ss with bcs passives, ff with wcs passives, sf and fs): every block row holds except the VDDL sag at
+Production trim (`make trim` on commit 7699e89, with the earlier bridge and without the watchdog and the discharge,
+extracted core): the code that nulls source against sink at 27 C and 3.3 V is 0 at every process corner (tt, ss,
+ff, sf, fs). Held from 3.0 to 3.6 V and -20 to 85 C, the DC source-to-sink mismatch stays under 0.084%, and one pulse
+on the held rail at the worst condition gives a charge mismatch of at most 0.181% (doc/trim_results.rst). It was
+not run again on the final commit.
+
+Crossings (`make crossings` on commit 7699e89, every block on schematic transistors, at the three corners and at
+ff 3.0 V 85 C, ss with bcs passives, ff with wcs passives, sf and fs): every block row held except the VDDL sag at
 ff, 3.0 V, 85 C, where the detector does not assert with VDDL held at 0.8 V (doc/crossing_results.rst, on the list
-of open items). The pump rises in 3.79 us at ff with wcs passives on its block bench, and the bridge's block-level
-compliance is at least 5.47 V.
-
-The mismatch bench ran 20 seeds at slow on the extracted core, where the specification asks only for the schematic, 5,311 s of CPU in all (180 to 612 s a seed, 41 retries), with trim codes from -4 to +2. Loss of VDD (bench power_down, VDD to 0 in 1 us with the pump
-running) left VPUMP at 5.13, 4.42 and 5.50 V 1 us after VDD began to fall, and 4.01, 3.75 and 4.13 V after 10 us, at typical, slow and fast, with up to 5.10, 4.42 and 5.47 V across a device (`signoff sim signoff/stimulator.toml power_down` on commit 7699e89, whose cells equal those of 2d91334; the whole sign-off does not run this bench, because no row uses it); no discharge circuit is built, and the item stays open.
+of open items; the phase watchdog now ends that case after 63.5 us). The whole target was not run again. The new
+block benches ran on their own: phase_watchdog at the eight settings (timeout 59.7 to 87.1 us), rail_discharge at the
+eight settings (every row met), and vddl_detector, whose release over 20 seeds at ss, -20 C, 3.6 V lies between
+1.019 and 1.066 V, under the 1.08 V minimum of VDDL.
 
 ## Pins
 
