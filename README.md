@@ -31,7 +31,7 @@ on the logic supply.
 
 The figures below come from the one run of .ci/run on a clean clone of commit 3690ce2 with an empty HOME, on 8
 cores, with the core drawn and extracted (Magic, capacitance only, fingers joined and coupling under 1 fF moved to
-ground) and every other block on schematic transistors with estimated wire loads. The run did not end green. Its tests passed, and signoff/core.toml ended SIGNOFF PASS, but the sign-off of signoff/stimulator.toml reported errors: with every core busy each job ran at about half speed, and the pulse, startup and clock_loss benches at slow passed their time limits of 90, 75 and 30 minutes, so their rows gave no value at slow. Its spec stage took 6,703 s. The other rows at slow, and every row at typical and fast, gave the figures below, and every row that failed outright is on the list of open items.
+ground) and every other block on schematic transistors with estimated wire loads. The run did not end green. Its tests passed, and signoff/core.toml ended SIGNOFF PASS, but the sign-off of signoff/stimulator.toml reported errors: with every core busy each job ran at about half speed, and the pulse, startup and clock_loss benches at slow passed their time limits of 90, 75 and 30 minutes, so their rows gave no value at slow. Its spec stage took 6,703 s. The run was stopped 248 s into the fault stage, 116 minutes after it began, because the verdict was already SIGNOFF FAIL and the fault it was rerunning is no longer in that configuration; it ended with exit status 1. The other rows at slow, and every row at typical and fast, gave the figures below, and every row that failed outright is on the list of open items.
 
 Three changes came after that run, checked by the runs named here and not by a whole sign-off. The release of
 the shifters' rest kicked the WE_LOW shifter's inverted input below ground as the logic supply settled, which gave
