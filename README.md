@@ -40,7 +40,7 @@ rest now releases over about 4 ns (`signoff sim signoff/stimulator.toml stress` 
 typical, 3.8582 V at fast). The copy-branch fault moved from the 20-seed row to a source-to-sink balance row of
 the core configuration at the three corners, because the fault reran all 20 seeds; `signoff run signoff/core.toml`
 on the final commit ended SIGNOFF PASS with all four faults caught. The trimmed DC balance of the core was 0.0128,
-0.0012 and 0.0419% at typical, slow and fast there. The pumped benches may now run for 120 minutes and the clock_loss and power_down benches for 60.
+0.0012 and 0.0419% at typical, slow and fast there. The pumped benches may now run for 120 minutes and the clock_loss and power_down benches for 60. Of the runs that CI lost at slow, clock_loss ran again on the final commit with no other load than two more benches: 87.7 us and 13.1 nC, 1,450 s of CPU.
 
 | Row | Limit | Typical | Slow | Fast | Schematic, cdf3cfb (typ / slow / fast) |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ on the final commit ended SIGNOFF PASS with all four faults caught. The trimmed 
 | Sink current of the core after the DC trim (core) | 142.5 to 157.5 uA | 150.5 uA | 150.3 uA | 151.1 uA | |
 | Largest device voltage at 3.6 V, loss of VDD (power_down) | at most 3.9 V (own row) | 3.70 V | 3.73 V | 3.68 V | |
 | VPUMP within 1 V of VDD after the loss (power_down) | at most 10 us (own row) | 2.43 us | 2.55 us | 1.98 us | |
-| Phase start to rest, enables held (clock_loss) | 30 to 150 us (own row) | 74.0 us | not measured | 60.1 us | |
+| Phase start to rest, enables held (clock_loss) | 30 to 150 us (own row) | 74.0 us | 87.7 us (final commit, signoff sim) | 60.1 us | |
 
 The overstress row stays on the list of open items until the whole sign-off has run with the shifter change. On the
 final commit the bridge and mirrors stay under 3.88 V at typical; the worst device there is a stacked device of the
