@@ -32,7 +32,7 @@ ENABLE_REST = 0.1
 SCAN_BEFORE = 0.5e-6
 SCAN_AFTER = 3e-6
 # the forced runs are independent, one run folder each
-WORKERS = 1
+WORKERS = 2
 NEEDED = ("time", "v(vdd)", "v(we)", "v(ce)", "i(vload)", "v(seq_sink_en)", "v(xdut.sink_on)", "v(xdut.ce_high_on)")
 
 
@@ -110,7 +110,7 @@ def main():
     setup = spicerun.environment()
     root = Path.cwd()
     folder = Path(setup["SIGNOFF_DIR"])
-    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(root)}
+    setup = spicerun.deck_paths(setup, root)
     vdd, vddl = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 

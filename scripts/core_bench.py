@@ -25,8 +25,7 @@ def main():
     root = Path.cwd()
     netlist = folder / "others.spice"
     netlist.write_text("".join(f'.include "{root}/cells/{cell}.spice"\n' for cell in OTHER_CELLS))
-    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(root),
-             "others": str(netlist)}
+    setup = spicerun.deck_paths(setup, root) | {"others": str(netlist)}
     code, _, cpu = balance.dc_trim(setup, folder, CODE, TRIM_CONDITIONS)
     sink, source, seconds = balance.currents(setup, folder / "corner", CODE, code, ())
     cpu += seconds

@@ -19,7 +19,7 @@ TRIM_CONDITIONS = (".temp 27", ".param vdd=3.3", ".param vddl=1.2")
 def main():
     setup = spicerun.environment()
     folder = Path(setup["SIGNOFF_DIR"])
-    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(Path.cwd())}
+    setup = spicerun.deck_paths(setup, Path.cwd())
     code, _, cpu = balance.dc_trim(setup, folder, CODE, TRIM_CONDITIONS)
     results = {}
     for name, value in (("trimmed", code), ("untrimmed", 0)):

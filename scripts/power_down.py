@@ -143,7 +143,7 @@ def down_after(wave, margin=DOWN_MARGIN):
 def main():
     setup = spicerun.environment()
     folder = Path(setup["SIGNOFF_DIR"])
-    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(Path.cwd())}
+    setup = spicerun.deck_paths(setup, Path.cwd())
     results, seconds = run(setup, folder)
     print(f"max_v = {largest(results):.4f}")
     for state, (value, path, pair) in results.items():

@@ -91,8 +91,7 @@ def pulse(setup, folder, model, trim_code, conditions=(), rail_forced=False):
 def main():
     setup = spicerun.environment()
     root = Path.cwd()
-    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(root),
-             "folder": Path(setup["SIGNOFF_DIR"])}
+    setup = spicerun.deck_paths(setup, root) | {"folder": Path(setup["SIGNOFF_DIR"])}
     model = root / "build" / "sequencer_cosim.vvp"
     vddl = float(os.environ["SIGNOFF_VDDL"])
     cpu = 0.0

@@ -26,6 +26,11 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def deck_paths(environment, root):
+    """The header, netlist and project root that every deck of a command bench includes."""
+    return {"header": environment["SIGNOFF_HEADER"], "netlist": environment["SIGNOFF_NETLIST"], "root": str(root)}
+
+
 # The Icarus shim of d_cosim reports it as an error when the analog solver steps back behind the digital time.
 # The shim then waits for the analog time to catch up; the sequencer reads no analog input near its own edges.
 SHIM_STEP_BACK = re.compile(r"^Error: time reversal \(.*\) in Icarus Shim VPI!$")

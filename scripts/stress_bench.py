@@ -225,7 +225,7 @@ def main():
     setup = spicerun.environment()
     root = Path.cwd()
     folder = Path(setup["SIGNOFF_DIR"])
-    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(root)}
+    setup = spicerun.deck_paths(setup, root)
     vdd, vddl = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
     texts = [Path(setup["netlist"]).read_text(), (root / "cells/stimulator.spice").read_text()]
     devices = netlist.devices(texts, decks.MACRO)

@@ -53,7 +53,7 @@ def figures(wave):
 def main():
     setup = spicerun.environment()
     folder = Path(setup["SIGNOFF_DIR"])
-    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(Path.cwd())}
+    setup = spicerun.deck_paths(setup, Path.cwd())
     log, seconds = spicerun.run(deck(setup), folder, "supply")
     for name, value in figures(rawfile.last(folder / "supply.raw")).items():
         print(f"{name} = {value:.4f}")

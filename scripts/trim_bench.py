@@ -31,7 +31,7 @@ def main():
     setup = spicerun.environment()
     folder = Path(setup["SIGNOFF_DIR"])
     root = Path.cwd()
-    setup = {"header": setup["SIGNOFF_HEADER"], "netlist": setup["SIGNOFF_NETLIST"], "root": str(root)}
+    setup = spicerun.deck_paths(setup, root)
     code, _, cpu = balance.dc_trim(setup, folder, CODE, TRIM_CONDITIONS)
     print(f"trim_code = {code}")
 

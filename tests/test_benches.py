@@ -349,3 +349,12 @@ def test_balance_deck_moves_we_over_a_microsecond_outside_the_windows():
     assert balance.ANODIC[0] - balance.CATHODIC[1] <= 0.1e-6 + 1e-12
     assert balance.CATHODIC[1] - balance.SETTLED - balance.CATHODIC[0] >= 2.5e-6
     assert balance.ANODIC[1] - balance.SETTLED - times[4] >= 1.5e-6
+
+
+def test_deck_paths_name_the_header_netlist_and_root():
+    import spicerun
+
+    paths = spicerun.deck_paths({"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": "d"}, "/p")
+    assert paths == {"header": "h.spice", "netlist": "n.spice", "root": "/p"}
+    with pytest.raises(KeyError):
+        spicerun.deck_paths({"SIGNOFF_HEADER": "h.spice"}, "/p")
