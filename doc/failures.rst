@@ -441,3 +441,13 @@ Benches past their time limits under load
   slow its 75-minute one and the clock_loss run at slow its 30-minute one, so their rows gave no value at slow. The
   copy-branch fault now runs on the short core row, the stop site at the rest release that repeated most balance
   runs is gone, and the pumped benches may run for 120 minutes, clock_loss and power_down for 60.
+
+Matrix fill-in at slow
+  The CI run on commit 4c0032f passed the CI system's two-hour limit. Profiling one balance run of a slow mismatch
+  sample (ngspice rusage) showed 39,291 fill-in non-zeroes against 4,876 for the same deck at 27 C and 3.3 V:
+  ngspice's default sparse solver chose its pivot order from the values of the slow corner's first operating point,
+  and factoring took 92 s of a 120 s run. The first 12 us of the pulse at slow had not finished after 9.5 minutes
+  with that solver, against 3 minutes with KLU, which orders the matrix from its pattern alone; at typical the two
+  took 233 and 202 s. Every configuration now runs with KLU (the option klu beside gear and 1e-3). The same balance
+  run then took 23 s with the same time points and iterations, and the stress bench at slow 1,253 s of CPU against
+  8,323 s in the CI run on commit 3690ce2.

@@ -21,10 +21,14 @@ def main():
     folder = Path(setup["SIGNOFF_DIR"])
     setup = spicerun.deck_paths(setup, Path.cwd())
     code, _, cpu = balance.dc_trim(setup, folder, CODE, TRIM_CONDITIONS)
-    results = {}
+    results, measured = {}, {}
     for name, value in (("trimmed", code), ("untrimmed", 0)):
-        sink, source, seconds = balance.currents(setup, folder / name, CODE, value, ())
-        cpu += seconds
+        # at trim code 0 the untrimmed deck is the trimmed one, so its run is not repeated
+        if value not in measured:
+            sink, source, seconds = balance.currents(setup, folder / name, CODE, value, ())
+            cpu += seconds
+            measured[value] = sink, source
+        sink, source = measured[value]
         results[name] = measure.mismatch_pct(sink, source)
         print(f"i_sink_{name}_ua = {sink * 1e6:.4f}")
         print(f"i_source_{name}_ua = {source * 1e6:.4f}")
