@@ -22,7 +22,7 @@ build/core.gds: layout/core.py
 	$(KLAYOUT) -r layout/core.py
 
 # Magic extracts every finger as a device of its own; joined again as the schematic writes them, the core simulates
-# with 156 MOS in place of 811
+# with 162 MOS in place of 819
 CORE_SOURCES := layout/extract.toml $(addprefix cells/,core.spice hbridge.spice sink_mirror.spice source_mirror.spice midrail.spice)
 
 build/core_extracted.spice: build/core.gds $(CORE_SOURCES) scripts/merge_fingers.py

@@ -16,6 +16,17 @@ Xlow_keep_ce vdd ce low_ce vss sg13_hv_nmos w=1u l=0.45u ng=1   $ holds the copy
 Xlow_ballast_we low_we vss cap_cmim w=8u l=8u   $ 100 fF, several times its wiring to other nets
 Xlow_ballast_ce low_ce vss cap_cmim w=8u l=8u   $ 100 fF
 
+* low copy clamps
+* with ce held just above vdd by a sagging rail, a rising we still lifted low_ce 0.4 V over vdd past its capacitor,
+* so each copy is clamped at vdd while it reads high. the clamp gate sits on a lightly fed pmos diode from vdd, and
+* the feed runs only while the copy reads high, so an electrode well under vdd draws nothing from it
+Xlow_bias_we low_bias_we low_bias_we vdd vdd sg13_hv_pmos w=20u l=1u ng=2   $ lightly fed, so the clamp current rises steeply above vdd
+Xlow_sink_we vss below_lo_we low_bias_we vdd sg13_hv_pmos w=0.5u l=10u ng=1   $ about 2 uA while the copy reads high
+Xlow_clamp_we low_we low_bias_we vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1   $ 1/40 of the diode, 0.1 uA below vdd, 1 uA at 0.2 V over it
+Xlow_bias_ce low_bias_ce low_bias_ce vdd vdd sg13_hv_pmos w=20u l=1u ng=2   $ lightly fed, so the clamp current rises steeply above vdd
+Xlow_sink_ce vss below_lo_ce low_bias_ce vdd sg13_hv_pmos w=0.5u l=10u ng=1   $ about 2 uA while the copy reads high
+Xlow_clamp_ce low_ce low_bias_ce vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1   $ 1/40 of the diode, 0.1 uA below vdd, 1 uA at 0.2 V over it
+
 * side of the reference, high domain
 * the pull-up is long because the high copy can sit a volt under hr for a whole phase and any current here ends in vmid
 Xbelow_hi_we_p below_hi_we high_we hr hr sg13_hv_pmos w=0.5u l=6u ng=1   $ under 0.1 uA into vmid

@@ -97,7 +97,7 @@ Blocks
        a hold at VMID once the switch is fully on. Two copies, CE high and WE source.
    * - hbridge
      - WE sink stacked NMOS, WE source stacked PMOS, WE short and CE low NMOS switch stacks, CE high PMOS switch
-       stack, electrode sensing, stacked-gate selection, keepers, n-well selectors and the bounded turn-on of the CE
+       stack, electrode sensing with clamped low copies, stacked-gate selection, keepers, n-well selectors and the bounded turn-on of the CE
        switches (216 fF Miller capacitors from CE onto the CE high and CE low switch gates).
    * - core
      - hbridge, sink_mirror, source_mirror and midrail: the part that is drawn, by layout/core.py (a klayout.db
@@ -114,14 +114,20 @@ Blocks
 Self-adaption bias
 ------------------
 
-NMOS stacks take VDD as their mid reference and PMOS stacks take VMID. Each electrode has a high copy (the
-electrode clamped from below at VMID) and a low copy (clamped from above at VDD), read by gates only. A low copy
-floats while its electrode lies within a threshold of VDD, so it carries 100 fF to ground against coupling. A stacked gate
+NMOS stacks take VDD as their mid reference and PMOS stacks take VMID. Each electrode has a high copy (the electrode
+clamped from below at VMID) and a low copy (clamped from above at VDD), read by gates only. The low copy is passed
+by an NMOS with its gate on VDD and pulled to VDD by an NMOS keeper gated by the electrode, so neither device
+conducts while the electrode lies between VDD and a threshold above it. A PMOS clamp to VDD therefore holds the copy
+while it reads high. The clamp's gate sits on a PMOS diode fed with about 2 uA, and the feed is switched on by the
+side-of-reference inverter only while that inverter reads the copy high. The clamp then sources 60 to 120 nA while
+the copy is below VDD and sinks 0.8 to 1.4 uA once the copy is 0.2 V above it. After the electrode has been above
+VDD, that small current reaches it through the pass device until the electrode is about 1 V below VDD, and none
+reaches an electrode further below. Each low copy also carries 100 fF to ground against coupling. A stacked gate
 rests at its reference. While its stack is commanded on and its electrode lies beyond the reference, the gate moves
-to the follower level (VDDF for NMOS, VMIDF for PMOS), so that the middle node sits at the reference. For the CE high
-stack the follower is allowed only for about 0.6 us after CE_HIGH rises (an rppd and cap_cmim one-shot), which
-covers the slowest edge, and for the CE low stack only until CE has crossed the reference (a latch set by the
-enable edge and cleared by the sensing). The WE sink and WE source stacks keep the follower through their phases. The WE source stacked gate returns to
+to the follower level (VDDF for NMOS, VMIDF for PMOS), so that the middle node sits at the reference. For the CE
+high stack the follower is allowed only for about 0.6 us after CE_HIGH rises (an rppd and cap_cmim one-shot), which
+covers the slowest edge, and for the CE low stack only until CE has crossed the reference (a latch set by the enable
+edge and cleared by the sensing). The WE sink and WE source stacks keep the follower through their phases. The WE source stacked gate returns to
 VMID over about 40 ns after SOURCE_EN falls, because the source mirror runs on for 8 to 12 ns until its driver has
 turned it off.
 The WE short stack has a follower of its own, set by a latch that WE_LOW kicks, because the short can close on an

@@ -440,3 +440,23 @@ with device sizes of its own choice.
 The reader did not check the trip point of the follower inverters in the high domain, the crowbar current of the
 wider CE low keeper, the effect of the low copies' capacitors, the shifters' flip level with the added series device,
 the rail discharge's stability and start-up, the pump, the layout, the sequencer or the CPU time.
+
+Review of the sixth changed plan
+--------------------------------
+
+The low copy clamps were reviewed by one reader who read only the specification and the changed plan, by hand and
+with single-device decks at sizes of its own choice, and showed no serious or moderate fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - After an electrode has been above VDD and falls to 0.75 to 1.03 V below it, the clamp's current of about
+       0.1 uA flows through the pass device into the electrode.
+     - note
+     - The plan gives the band.
+     - Not measured.

@@ -352,6 +352,26 @@ Bridge repairs that did not hold
   other node 1.1 V above HR, and 150 fF kicks flipped it too slowly (5.2 V on the sink stack at the cathodic start
   with WE forced high).
 
+Low copy floating just above VDD
+  With WE forced by a square wave of 1 us levels, the load drew about 0.75 mA from VPUMP in the cathodic phase,
+  more than the pump's limit, so VPUMP and CE sagged to within a few hundred mV of VDD. There neither the pass
+  device nor the keeper of the CE low copy conducts. When the force rose, the tracks of WE lifted low_ce from
+  3.55 V to 4.01 V in about 80 ns, across the side-of-reference NMOS from gate to source (4.01, 4.00 and 4.02 V at
+  typical, slow and fast on the stress bench's slow-wave deck, extracted core). The 100 fF capacitor only slowed
+  the lift, and the bench's other forced decks never held the force low long enough to pull the rail down. Each low
+  copy now has a clamp to VDD, a 0.5/1 um PMOS whose gate sits on a 20/1 um PMOS diode fed with about 2 uA while
+  the side-of-reference inverter reads the copy high. It sources 60 to 120 nA below VDD and sinks 0.8 to 1.4 uA
+  at 0.2 V above it (single-device runs at five crossings of process and temperature, 3.6 V). The cathodic phase of the slow-wave deck then gives 3.81, 3.78 and 3.82 V.
+
+Clamps in the middle of the VDD-domain row
+  The low copy clamps were first placed next to the side-of-reference inverters, which moved every later device of
+  the row and the tracks of the channel above it. The link node of the WE source keeper then coupled 32 fF to the
+  CE high middle node in place of 24 fF. That node falls by volts as the anodic phase starts with WE forced high,
+  and it pulled the floating keeper node down until the keeper's command device clamped it through its well, so
+  the keeper's side device reached 3.94 V from drain to source at typical and 3.95 V at slow. At the end of the
+  row the clamps leave the coupling at 24 fF, and that state gives 3.88 V at typical and slow, as before the
+  change.
+
 Benches
 -------
 

@@ -71,9 +71,8 @@ resistors as two of 20 um.
 Results
 -------
 
-The figures were measured on build/core.gds as built by the layout script of commit 3690ce2, in the CI run of that
-commit (signoff/core.toml), and again by `signoff run signoff/core.toml` on the final commit, whose layout script is
-the same.
+The figures were measured on build/core.gds as built by the layout script of the final commit, with the low copy
+clamps at the end of the VDD-domain row, by `signoff run signoff/core.toml` outside CI, which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -82,14 +81,14 @@ the same.
    * - Check
      - Result
    * - Size
-     - 606.2 um x 641.3 um, 0.389 mm2
+     - 606.2 um x 642.3 um, 0.389 mm2
    * - DRC, the kit's KLayout deck through signoff (`signoff run signoff/core.toml --only drc,lvs,pex`)
      - no violation; density and antenna rules are not run
    * - LVS through signoff, against cells/core.spice and the four block files
      - match
    * - Extraction
      - Magic, capacitance only, through `signoff extract layout/extract.toml core`; scripts/merge_fingers.py joins the
-       811 extracted MOS into 156 devices as the schematic writes them and moves the coupling capacitors under
+       819 extracted MOS into 162 devices as the schematic writes them and moves the coupling capacitors under
        1 fF (about 4% of the coupling) to ground on both nets. signoff's pex check holds that netlist to the
        schematic and to Magic's capacitance.
 

@@ -563,6 +563,12 @@ miller_low           c ce               celow_gate     12
 miller_short         c we               short_gate     12
 low_ballast_we       c low_we           vss            8
 low_ballast_ce       c low_ce           vss            8
+low_bias_we          p low_bias_we      low_bias_we    vdd              vdd          20     1   2
+low_sink_we          p vss              below_lo_we    low_bias_we      vdd         0.5    10   1
+low_clamp_we         p low_we           low_bias_we    vdd              vdd         0.5     1   1
+low_bias_ce          p low_bias_ce      low_bias_ce    vdd              vdd          20     1   2
+low_sink_ce          p vss              below_lo_ce    low_bias_ce      vdd         0.5    10   1
+low_clamp_ce         p low_ce           low_bias_ce    vdd              vdd         0.5     1   1
 
 row 2: high domain
 sink_push_on_p       p sink_push_on     sink_enb       vmid             vmid          2   0.4   1

@@ -1,6 +1,6 @@
 """Stress bench: the largest device voltage of the whole macro through an unforced pulse, a pulse with the electrodes
-open, and with either electrode forced by a 0-to-2xVDD square wave through 1 kohm across every state change, once
-high and once low at each change, pump on and off."""
+open, with either electrode forced by a 0-to-2xVDD square wave through 1 kohm across every state change, once
+high and once low at each change, pump on and off, and through a whole pulse with WE forced by a slow wave."""
 
 import concurrent.futures
 import os
@@ -26,6 +26,18 @@ STATES = (  # name, length in us, pins high
     ("short", 1.5, ("pump_en", "we_low", "ce_low")),
     ("idle_after", 1.5, ("we_low", "ce_low")),
 )
+# a whole pulse in the sequencer's order under a free-running wave of 1 us levels. a low level that long lets the
+# load pull VPUMP below VDD in the cathodic phase, so CE climbs back through VDD at the pace of the rail
+PULSE_STATES = (
+    ("idle_pump_off", 3.0, ("we_low", "ce_low")),
+    ("lead", 3.0, ("pump_en", "we_low", "ce_low")),
+    ("cathodic", 8.0, ("pump_en", "sink_en", "ce_high")),
+    ("gap", 2.0, ("pump_en",)),
+    ("anodic", 8.0, ("pump_en", "source_en", "ce_low")),
+    ("idle_after", 1.5, ("we_low", "ce_low")),
+)
+SLOW_LEVEL = 1e-6
+SLOW_FIRST_RISE = 2.6e-6
 # a gap of one clock between opposite enables, as the sequencer keeps
 BREAK = 0.1e-6
 EDGE = 100e-9
@@ -44,11 +56,11 @@ class ScheduleError(ValueError):
     pass
 
 
-def schedule():
+def schedule(states=STATES):
     """State windows in seconds, the pin levels that give them, the stop time and the state changes as
     (first pin change, last pin change)."""
     windows, levels, moment, changes = {}, {pin: [(0, 0)] for pin in decks.PINS}, 0.0, []
-    for name, length, high in STATES:
+    for name, length, high in states:
         start, stop = moment, moment + length * 1e-6
         windows[name] = (start, stop)
         moments = []
@@ -107,6 +119,35 @@ def forcing_points(changes, level, high, stop):
     return points
 
 
+def free_running_points(first_rise, level_time, high, stop):
+    """Corner points of a square wave that starts at 0 V, first rises at first_rise and then holds each level for
+    level_time, with edges of EDGE, until stop."""
+    if not level_time > 0 or first_rise < decks.LOADED:
+        raise ScheduleError(f"a free-running wave needs a positive level time and a first rise after {decks.LOADED:g} s")
+    if first_rise + 2 * EDGE + level_time > stop:
+        raise ScheduleError("the free-running wave has no whole level before the end of the run")
+    points, edge, value = [(0.0, 0.0)], 0, high
+    while (moment := first_rise + edge * (EDGE + level_time)) + EDGE <= stop:
+        points.extend([(moment, points[-1][1]), (moment + EDGE, value)])
+        edge += 1
+        value = 0.0 if value else high
+    return points
+
+
+def held_levels(points, value):
+    """(start, stop) of every stretch over which the wave holds value."""
+    return [(left, right) for (left, low), (right, high) in zip(points, points[1:])
+            if right > left and low == high == value]
+
+
+def check_slow_low(points, window, level_time):
+    """The cathodic window must hold a whole low level of the free-running wave."""
+    start, stop = window
+    if not any(start <= left and right <= stop and right - left >= level_time - 1e-12
+               for left, right in held_levels(points, 0.0)):
+        raise ScheduleError(f"no low level of {level_time:g} s lies inside the cathodic phase")
+
+
 def value_at(points, moment):
     """The piecewise-linear wave at moment."""
     for (left, low), (right, high) in zip(points, points[1:]):
@@ -154,8 +195,8 @@ def control(nodes, stop, extra=()):
     ]
 
 
-def static_deck(setup, title, nodes, load, force=None):
-    _, levels, stop, _ = schedule()
+def static_deck(setup, title, nodes, load, force=None, states=STATES):
+    _, levels, stop, _ = schedule(states)
     lines = [
         f"* {title}",
         decks.head(setup["header"], setup["netlist"], setup["root"]),
@@ -206,18 +247,25 @@ def pulse_windows(wave, level):
 
 
 def jobs(setup, nodes, vdd, model):
-    """(folder name, deck, prefix) of every independent run; a prefix of None marks the pulse with its sequencer."""
-    _, _, stop, changes = schedule()
+    """(folder name, deck, prefix, state windows) of every independent run, longest first; a prefix of None marks the
+    pulse with its sequencer."""
+    state_windows, _, stop, changes = schedule()
     high = 2 * vdd
     waves = {level: forcing_points(changes, level, high, stop) for level in LEVELS}
     check_crossings(changes, waves, high)
-    found = [("pulse", pulse_deck(setup, nodes, model), None),
-             ("open", static_deck(setup, "electrodes open", nodes, decks.pads()), "open")]
+    slow_windows, _, slow_stop, _ = schedule(PULSE_STATES)
+    slow = free_running_points(SLOW_FIRST_RISE, SLOW_LEVEL, high, slow_stop)
+    check_slow_low(slow, slow_windows["cathodic"], SLOW_LEVEL)
+    found = [("pulse", pulse_deck(setup, nodes, model), None, None),
+             ("forced_we_slow", static_deck(setup, "we forced by a slow wave through a whole pulse", nodes,
+                                            decks.electrode_load("5p"), ("we", slow), PULSE_STATES),
+              "we_slow", slow_windows),
+             ("open", static_deck(setup, "electrodes open", nodes, decks.pads()), "open", state_windows)]
     for electrode in ("we", "ce"):
         for level in LEVELS:
             deck = static_deck(setup, f"{electrode} forced {level} across every state change", nodes,
                                decks.electrode_load("5p"), (electrode, waves[level]))
-            found.append((f"forced_{electrode}_{level}", deck, f"{electrode}_{level}"))
+            found.append((f"forced_{electrode}_{level}", deck, f"{electrode}_{level}", state_windows))
     return found
 
 
@@ -231,18 +279,17 @@ def main():
     devices = netlist.devices(texts, decks.MACRO)
     nodes = stress.node_names(devices)
     model = spicerun.link_model(folder / "pulse", root / "build" / "sequencer_brief.vvp")
-    state_windows = schedule()[0]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     # one run folder a worker, and each ngspice on one thread through the header
     def simulate(job):
-        name, deck, prefix = job
+        name, deck, prefix, state_windows = job
         spicerun.run(deck, folder / name, "stress", spicerun.PEAK_FALLBACKS)
-        return name, prefix
+        return name, prefix, state_windows
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for name, prefix in pool.map(simulate, jobs(setup, nodes, vdd, model)):
+        for name, prefix, state_windows in pool.map(simulate, jobs(setup, nodes, vdd, model)):
             wave = rawfile.last(folder / name / "stress.raw")
             if prefix is None:
                 results |= stress.scan(wave, devices, pulse_windows(wave, vddl / 2))

@@ -154,3 +154,48 @@ def test_both_levels_inside_every_state():
 def test_changes_too_close_for_the_wave_fail():
     with pytest.raises(stress_bench.ScheduleError):
         stress_bench.forcing_points([(4e-6, 4e-6), (4.3e-6, 4.3e-6)], "high", HIGH, 10e-6)
+
+
+def test_free_running_wave_holds_each_level_for_its_time():
+    points = stress_bench.free_running_points(2.6e-6, 1e-6, HIGH, 10e-6)
+    assert stress_bench.value_at(points, 2.0e-6) == pytest.approx(0.0)
+    assert stress_bench.value_at(points, 2.65e-6) == pytest.approx(HIGH / 2)
+    assert stress_bench.value_at(points, 3.2e-6) == pytest.approx(HIGH)
+    assert stress_bench.value_at(points, 4.3e-6) == pytest.approx(0.0)
+    assert stress_bench.value_at(points, 5.4e-6) == pytest.approx(HIGH)
+    lows = stress_bench.held_levels(points, 0.0)
+    assert lows[1] == (pytest.approx(3.8e-6), pytest.approx(4.8e-6))
+    highs = stress_bench.held_levels(points, HIGH)
+    assert highs[0] == (pytest.approx(2.7e-6), pytest.approx(3.7e-6))
+    assert max(moment for moment, _ in points) <= 10e-6
+
+
+def test_slow_wave_has_a_whole_low_level_in_the_cathodic_phase():
+    windows, _, stop, _ = stress_bench.schedule(stress_bench.PULSE_STATES)
+    assert windows["cathodic"] == (pytest.approx(6e-6), pytest.approx(14e-6))
+    assert stop == pytest.approx(25.5e-6)
+    points = stress_bench.free_running_points(stress_bench.SLOW_FIRST_RISE, stress_bench.SLOW_LEVEL, HIGH, stop)
+    stress_bench.check_slow_low(points, windows["cathodic"], stress_bench.SLOW_LEVEL)
+    # the wave rises shortly before the cathodic phase ends, and runs on past the pulse
+    assert stress_bench.value_at(points, 13.55e-6) == pytest.approx(0.0)
+    assert stress_bench.value_at(points, 13.75e-6) == pytest.approx(HIGH)
+    assert max(moment for moment, _ in points) > windows["anodic"][1]
+
+
+def test_garbled_slow_waves_fail():
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.free_running_points(2.6e-6, 0.0, HIGH, 20e-6)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.free_running_points(1e-6, 1e-6, HIGH, 20e-6)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.free_running_points(2.6e-6, 1e-6, HIGH, 3e-6)
+    windows, _, stop, _ = stress_bench.schedule(stress_bench.PULSE_STATES)
+    points = stress_bench.free_running_points(2.6e-6, 1e-6, HIGH, stop)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_slow_low(points, (6.1e-6, 7.0e-6), 1e-6)
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_slow_low(points, windows["cathodic"], 2e-6)
+    # levels held only high do not count as low
+    high_only = [(0.0, HIGH), (20e-6, HIGH)]
+    with pytest.raises(stress_bench.ScheduleError):
+        stress_bench.check_slow_low(high_only, (0.0, 20e-6), 1e-6)

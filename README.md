@@ -51,7 +51,7 @@ on the final commit ended SIGNOFF PASS with all four faults caught. The trimmed 
 | Pump efficiency (pulse) | at least 65% (stretch) | 77.5% | not measured | 76.2% | 77.3 / 78.5 / 75.9% |
 | Cathodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.68 V | 6.11 / 5.49 / 6.68 V |
 | Anodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.60 V | 6.04 / 5.48 / 6.61 V |
-| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 3.97 V, open (3.8774 V after the shifter change) | 3.99 V, open (not run again) | 3.93 V, open (3.8582 V after the shifter change) | see below |
+| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 3.882 V (final commit, signoff sim) | 3.877 V (final commit, signoff sim) | 3.855 V (final commit, signoff sim) | |
 | Pump rise to 90% (startup) | at most 5 us | 1.61 us | not measured | 1.39 us | 1.58 / 1.81 / 1.36 us |
 | Stray charge up to the first phase (startup) | at most 3 pC | 0.20 pC | not measured | 0.16 pC | 0.16 / 0.13 / 0.21 pC |
 | Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.288% worst, 1.544% untrimmed | | 0.38% worst |
@@ -60,11 +60,15 @@ on the final commit ended SIGNOFF PASS with all four faults caught. The trimmed 
 | VPUMP within 1 V of VDD after the loss (power_down) | at most 10 us (own row) | 2.43 us | 2.55 us | 1.98 us | |
 | Phase start to rest, enables held (clock_loss) | 30 to 150 us (own row) | 74.0 us | 87.7 us (final commit, signoff sim) | 60.1 us | |
 
-The overstress row stays on the list of open items until the whole sign-off has run with the shifter change. On the
-final commit the bridge and mirrors stay under 3.88 V at typical; the worst device there is a stacked device of the
-core from drain to source with WE forced high in the anodic phase. In the CI run at slow only the WE_LOW and CE_LOW shifters exceeded 3.87 V (3.947 V, 2.63 us into the run, as the logic supply settled), on a scan of every device of two of its decks; the bridge stayed at 3.87 V.
+The stress row comes from `signoff sim signoff/stimulator.toml stress` at the three corners on the final commit,
+with the extracted core. Its decks are the unforced pulse, the electrodes open, either electrode forced high and
+low across every state change, and WE forced through a whole pulse by a wave of 1 us levels, which pulls VPUMP
+down in the cathodic phase. The worst device at typical and slow is the WE source keeper's side device from drain
+to source as the anodic phase starts with WE forced high (3.882 and 3.877 V), and at fast the WE short follower from
+gate to source in the unforced pulse (3.855 V). The bench took 1,096, 1,124 and 1,278 s of CPU at typical, slow
+and fast, with two retries at fast.
 
-The drawn core is clean in the kit's DRC deck, matches in LVS, and measures 606.2 um x 641.3 um (0.389 mm2)
+The drawn core is clean in the kit's DRC deck, matches in LVS, and measures 606.2 um x 642.3 um (0.389 mm2)
 (doc/layout.rst, doc/core.png). Its configuration (signoff/core.toml) ended SIGNOFF PASS in the CI run with three
 planted faults caught (a DAC cell of the wrong size and a DAC cell steered with the wrong polarity, both by the
 core's full-scale row, and a mirror dummy tied to a live net, by LVS), and again on the final commit with the fourth,
