@@ -194,7 +194,9 @@ discharge the double layer from there on.
 
 When VDD falls faster than the rail, the rail discharge clamps VPUMP to about twice VDD, so VPUMP and VMID follow
 VDD down. With the pump running and VDD falling from 3.6 V to 0 in 1 us, no device exceeds 3.74 V at the three
-corners, and VPUMP is within 1 V of VDD 2.1 to 3.4 us after the fall begins. The last 0.5 to 0.8 V of the rail
+corners, and VPUMP is within 1 V of VDD 2.1 to 3.4 us after the fall begins. These figures hold with VDDL up until
+VDD falls. When VDDL falls first, the pump stops with its internal rail charged, and its devices exceed 3.9 V once
+VDD is gone. This case fails. The last 0.5 to 0.8 V of the rail
 leaks away, because below one PMOS threshold no device has gate drive. A fall in 300 ns or less is faster than the
 dump can follow (3.92 V at 300 ns and 4.52 V at 100 ns on a block run at fast).
 

@@ -60,6 +60,17 @@ Sense cascodes on ground
   Cascodes with their gates on VSS left the sense PMOS at 3.75 V on the block bench. Their gates are now on the
   reference diode, so the pair's drains sit near 1 V.
 
+Logic supply lost before VDD
+  With the pump running, the shorts on and the extracted core, VDDL fell from 1.32 V to 0 in 0.5 us, ending as VDD
+  began to fall from 3.6 V to 0 in 1 us. The VDDL detector stopped the pump as VDDL went, so the pump's internal
+  rail behind its current limit and one flying capacitor's top plate kept their charge. The discharge took VPUMP
+  down, but those two nodes stayed at 4.50 to 4.64 V at typical, slow and fast for the rest of the 10 us run,
+  which put more than 3.9 V across the precharge PMOS (drain to source, source to well, gate to source) and the
+  charge NMOS (drain to source, gate to source). With VDDL held until VDD falls, as the power_down bench runs it,
+  the same run gave 3.78 to 3.80 V. No row of the specification binds a loss of supply, so nothing was mended. The
+  architecture and the README now limit their claim to VDDL held until VDD falls, and the case is on the list of
+  open items. These figures come from the runs that reported the case, which were not repeated.
+
 Mirrors and DAC
 ---------------
 
@@ -351,6 +362,16 @@ Bridge repairs that did not hold
   the WE short switch gate gave 3.94 V there, hence 4 um and 1/1 um. Clamping the sink latch to VMID left its
   other node 1.1 V above HR, and 150 fF kicks flipped it too slowly (5.2 V on the sink stack at the cathodic start
   with WE forced high).
+
+Bare electrode pins
+  At 3.6 V, slow and fast, with the extracted core, the load, CODE 15, TRIM 0 and the pump running, CE was forced
+  to 7.2 V through 1 kohm from 0.3 to 0.8 us before the shorts opened at the cathodic start, with nothing on the
+  pins but the top level's wiring of 150 fF. As the CE low switch let go, CE leapt from 0.4 V to 7.2 V in about
+  15 ns. That lifted below_hi_ce 0.2 V above HR while the CE_LOW edge kicked celow_on 0.1 V below VMID, so
+  Xcelow_clear saw 3.93 V from gate to drain. With 2 pF on each pin the case stayed at 3.83 V at slow, and with
+  5 pF at 3.82 V at slow and fast. A pad, its ESD and the lead give that much, so at least 5 pF from each pin to
+  ground is a condition of use in the README, and the stress bench runs with it. These figures come from the runs
+  that reported the case, which were not repeated.
 
 Low copy floating just above VDD
   With WE forced by a square wave of 1 us levels, the load drew about 0.75 mA from VPUMP in the cathodic phase,

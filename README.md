@@ -56,17 +56,18 @@ on the final commit ended SIGNOFF PASS with all four faults caught. The trimmed 
 | Stray charge up to the first phase (startup) | at most 3 pC | 0.20 pC | not measured | 0.16 pC | 0.16 / 0.13 / 0.21 pC |
 | Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.288% worst, 1.544% untrimmed | | 0.38% worst |
 | Sink current of the core after the DC trim (core) | 142.5 to 157.5 uA | 150.5 uA | 150.3 uA | 151.1 uA | |
-| Largest device voltage at 3.6 V, loss of VDD (power_down) | at most 3.9 V (own row) | 3.70 V | 3.73 V | 3.68 V | |
+| Largest device voltage at 3.6 V, loss of VDD, VDDL held until VDD falls (power_down) | at most 3.9 V (own row) | 3.70 V | 3.73 V | 3.68 V | |
 | VPUMP within 1 V of VDD after the loss (power_down) | at most 10 us (own row) | 2.43 us | 2.55 us | 1.98 us | |
 | Phase start to rest, enables held (clock_loss) | 30 to 150 us (own row) | 74.0 us | 87.7 us (final commit, signoff sim) | 60.1 us | |
 
 The stress row comes from `signoff sim signoff/stimulator.toml stress` at the three corners on the final commit,
-with the extracted core. Its decks are the unforced pulse, the electrodes open, either electrode forced high and
-low across every state change, and WE forced through a whole pulse by a wave of 1 us levels, which pulls VPUMP
-down in the cathodic phase. The worst device at typical and slow is the WE source keeper's side device from drain
-to source as the anodic phase starts with WE forced high (3.882 and 3.877 V), and at fast the WE short follower from
-gate to source in the unforced pulse (3.855 V). The bench took 1,096, 1,124 and 1,278 s of CPU at typical, slow
-and fast, with two retries at fast.
+with the extracted core and 5 pF from each electrode pin to ground (2 pF in the deck with the electrodes open). Its
+decks are the unforced pulse, the electrodes open, either electrode forced high and low across every state change,
+and WE forced through a whole pulse by a wave of 1 us levels, which pulls VPUMP down in the cathodic phase. The
+worst device at typical and slow is the WE source keeper's side device from drain to source as the anodic phase
+starts with WE forced high (3.882 and 3.877 V), and at fast the WE short follower from gate to source in the
+unforced pulse (3.855 V). The bench took 1,096, 1,124 and 1,278 s of CPU at typical, slow and fast, with two retries
+at fast.
 
 The drawn core is clean in the kit's DRC deck, matches in LVS, and measures 606.2 um x 642.3 um (0.389 mm2)
 (doc/layout.rst, doc/core.png). Its configuration (signoff/core.toml) ended SIGNOFF PASS in the CI run with three
@@ -138,14 +139,14 @@ eight settings (every row met), and vddl_detector, whose release over 20 seeds a
 | CODE[3:0] | input | VDDL | amplitude, 10 uA a step |
 | TRIM[3:0] | input | VDDL | sink trim, two's complement, -8 to +7 steps of 0.5% |
 | VPUMP | output | up to 2 x VDD | pump rail; the production trim holds it from the tester, so a pad on it must take 2 x VDD |
-| WE, CE | electrode | 0 to 2 x VDD | electrode pair |
+| WE, CE | electrode | 0 to 2 x VDD | electrode pair; at least 5 pF from each pin to ground (pad, ESD and lead), as the stress bench uses; with only the macro's own wiring on the pins, CE forced high as the shorts open fails the 3.9 V device-voltage row at slow and fast |
 
-While VDDL is absent, or has sagged below 0.80 to 1.01 V, the level shifters hold every enable off and the WE and
-CE shorts on, so the logic supply may rise after VDD and fall before it. A drive request (SINK_EN, SOURCE_EN or
-CE_HIGH) held longer than 59 us is ended by the phase watchdog, which holds every enable at rest until all three
-requests are low, so a phase must end within 59 us and a tester must read currents within that time. The rail
-discharge clamps VPUMP to twice VDD when VDD falls in 1 us or more. For a faster loss of VDD, disable the pump and
-wait about 40 us first.
+While VDDL is absent, or has sagged below 0.80 to 1.01 V, the level shifters hold every enable off and the WE and CE
+shorts on, so the logic supply may rise after VDD and fall before it, except during a loss of VDD (see the
+architecture, Supply sequence). A drive request (SINK_EN, SOURCE_EN or CE_HIGH) held longer than 59 us is ended by
+the phase watchdog, which holds every enable at rest until all three requests are low, so a phase must end within 59
+us and a tester must read currents within that time. The rail discharge clamps VPUMP to twice VDD when VDD falls in
+1 us or more. For a faster loss of VDD, disable the pump and wait about 40 us first.
 
 ## Use
 
