@@ -71,8 +71,8 @@ resistors as two of 20 um.
 Results
 -------
 
-The figures were measured on build/core.gds as built by the layout script of the final commit, with the low copy
-clamps at the end of the VDD-domain row, by `signoff run signoff/core.toml` outside CI, which ended SIGNOFF PASS.
+The figures were measured on build/core.gds as built by the layout script with the low copy clamps at the end of
+the VDD-domain row, in the CI run of commit 955c7a7 (signoff/core.toml, SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1

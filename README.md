@@ -29,64 +29,59 @@ on the logic supply.
 
 ## Results
 
-The figures below come from the one run of .ci/run on a clean clone of commit 3690ce2 with an empty HOME, on 8
-cores, with the core drawn and extracted (Magic, capacitance only, fingers joined and coupling under 1 fF moved to
-ground) and every other block on schematic transistors with estimated wire loads. The run did not end green. Its tests passed, and signoff/core.toml ended SIGNOFF PASS, but the sign-off of signoff/stimulator.toml reported errors: with every core busy each job ran at about half speed, and the pulse, startup and clock_loss benches at slow passed their time limits of 90, 75 and 30 minutes, so their rows gave no value at slow. Its spec stage took 6,703 s. The run was stopped 248 s into the fault stage, 116 minutes after it began, because the verdict was already SIGNOFF FAIL and the fault it was rerunning is no longer in that configuration; it ended with exit status 1. The other rows at slow, and every row at typical and fast, gave the figures below, and every row that failed outright is on the list of open items.
-
-Three changes came after that run, checked by the runs named here and not by a whole sign-off. The release of
-the shifters' rest kicked the WE_LOW shifter's inverted input below ground as the logic supply settled, which gave
-the 3.97 and 3.93 V of the stress row at typical and fast in the CI run and stopped many balance runs at slow. The
-rest now releases over about 4 ns (`signoff sim signoff/stimulator.toml stress` on the final commit: 3.8774 V at
-typical, 3.8582 V at fast). The copy-branch fault moved from the 20-seed row to a source-to-sink balance row of
-the core configuration at the three corners, because the fault reran all 20 seeds; `signoff run signoff/core.toml`
-on the final commit ended SIGNOFF PASS with all four faults caught. The trimmed DC balance of the core was 0.0128,
-0.0012 and 0.0419% at typical, slow and fast there. The pumped benches may now run for 120 minutes and the clock_loss and power_down benches for 60. Of the runs that CI lost at slow, clock_loss ran again on the final commit with no other load than two more benches: 87.7 us and 13.1 nC, 1,450 s of CPU.
+The figures below come from the run of .ci/run on a clean clone of commit 955c7a7 with an empty HOME, on 8 cores
+with nothing else running, with the core drawn and extracted (Magic, capacitance only, fingers joined and coupling
+under 1 fF moved to ground) and every other block on schematic transistors with estimated wire loads. The run ended
+with exit status 0 after 51 minutes. Its tests passed, signoff/core.toml ended SIGNOFF PASS, and
+signoff/stimulator.toml ended SIGNOFF OPEN, because only the rows of the model, the sequencer bench and the
+sequencer flow failed, all on the list of open items. Its spec stage took 3,071 s.
 
 | Row | Limit | Typical | Slow | Fast | Schematic, cdf3cfb (typ / slow / fast) |
 |---|---|---|---|---|---|
-| Phase charge error, whole macro (pulse) | at most 5% | 0.69% | not measured | 1.24% | 0.60 / 0.26 / 1.15% |
-| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA | not measured | 151.2 uA | 150.5 / 150.3 / 151.2 uA |
-| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.068% | not measured | 0.172% | 0.188 / 0.051 / 0.322% |
-| Supply power, worse phase (pulse) | at most 3.2 mW | 1.79 mW | not measured | 2.04 mW | 1.76 / 1.54 / 2.00 mW |
-| Pump efficiency (pulse) | at least 65% (stretch) | 77.5% | not measured | 76.2% | 77.3 / 78.5 / 75.9% |
+| Phase charge error, whole macro (pulse) | at most 5% | 0.69% | 0.37% | 1.24% | 0.60 / 0.26 / 1.15% |
+| Cathodic current after trim (pulse) | 142.5 to 157.5 uA | 150.5 uA | 150.3 uA | 151.2 uA | 150.5 / 150.3 / 151.2 uA |
+| Charge mismatch after trim (pulse) | at most 1% (0.3% stretch at typical) | 0.068% | 0.050% | 0.172% | 0.188 / 0.051 / 0.322% |
+| Supply power, worse phase (pulse) | at most 3.2 mW at typical | 1.79 mW | 1.57 mW | 2.04 mW | 1.76 / 1.54 / 2.00 mW |
+| Pump efficiency (pulse) | at least 65% at typical (stretch) | 77.5% | 78.7% | 76.2% | 77.3 / 78.5 / 75.9% |
 | Cathodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.68 V | 6.11 / 5.49 / 6.68 V |
 | Anodic compliance (compliance) | at least 4.5 V | 6.10 V | 5.48 V | 6.60 V | 6.04 / 5.48 / 6.61 V |
-| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 3.882 V (final commit, signoff sim) | 3.877 V (final commit, signoff sim) | 3.855 V (final commit, signoff sim) | |
-| Pump rise to 90% (startup) | at most 5 us | 1.61 us | not measured | 1.39 us | 1.58 / 1.81 / 1.36 us |
-| Stray charge up to the first phase (startup) | at most 3 pC | 0.20 pC | not measured | 0.16 pC | 0.16 / 0.13 / 0.21 pC |
-| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.288% worst, 1.544% untrimmed | | 0.38% worst |
+| Largest device voltage at 3.6 V (stress) | at most 3.9 V | 3.882 V | 3.877 V | 3.855 V | |
+| Pump rise to 90% (startup) | at most 5 us | 1.61 us | 1.84 us | 1.39 us | 1.58 / 1.81 / 1.36 us |
+| Stray charge up to the first phase (startup) | at most 3 pC | 0.20 pC | 0.23 pC | 0.17 pC | 0.16 / 0.13 / 0.21 pC |
+| Source-to-sink mismatch after trim, 20 seeds (mismatch) | at most 1.5% | | 0.381% worst, 2.077% untrimmed | | 0.38% worst |
 | Sink current of the core after the DC trim (core) | 142.5 to 157.5 uA | 150.5 uA | 150.3 uA | 151.1 uA | |
 | Largest device voltage at 3.6 V, loss of VDD, VDDL held until VDD falls (power_down) | at most 3.9 V (own row) | 3.70 V | 3.73 V | 3.68 V | |
 | VPUMP within 1 V of VDD after the loss (power_down) | at most 10 us (own row) | 2.43 us | 2.55 us | 1.98 us | |
-| Phase start to rest, enables held (clock_loss) | 30 to 150 us (own row) | 74.0 us | 87.7 us (final commit, signoff sim) | 60.1 us | |
+| Phase start to rest, enables held (clock_loss) | 30 to 150 us (own row) | 74.0 us | 87.7 us | 60.1 us | |
 
-The stress row comes from `signoff sim signoff/stimulator.toml stress` at the three corners on the final commit,
-with the extracted core and 5 pF from each electrode pin to ground (2 pF in the deck with the electrodes open). Its
-decks are the unforced pulse, the electrodes open, either electrode forced high and low across every state change,
-and WE forced through a whole pulse by a wave of 1 us levels, which pulls VPUMP down in the cathodic phase. The
-worst device at typical and slow is the WE source keeper's side device from drain to source as the anodic phase
-starts with WE forced high (3.882 and 3.877 V), and at fast the WE short follower from gate to source in the
-unforced pulse (3.855 V). The bench took 1,096, 1,124 and 1,278 s of CPU at typical, slow and fast, with two retries
-at fast.
+The stress row's decks are the unforced pulse, the electrodes open, either electrode forced high and low across
+every state change, and WE forced through a whole pulse by a wave of 1 us levels, which pulls VPUMP down in the
+cathodic phase. Each electrode pin carries 5 pF to ground (2 pF in the deck with the electrodes open). The worst
+device at typical and slow is the WE source keeper's side device from drain to source as the anodic phase starts
+with WE forced high (3.882 and 3.877 V), and at fast the WE short follower from gate to source in the unforced pulse
+(3.855 V).
 
 The drawn core is clean in the kit's DRC deck, matches in LVS, and measures 606.2 um x 642.3 um (0.389 mm2)
-(doc/layout.rst, doc/core.png). Its configuration (signoff/core.toml) ended SIGNOFF PASS in the CI run with three
-planted faults caught (a DAC cell of the wrong size and a DAC cell steered with the wrong polarity, both by the
-core's full-scale row, and a mirror dummy tied to a live net, by LVS), and again on the final commit with the fourth,
-the copy branch drawn and netlisted with 36 fingers, caught by the balance row.
+(doc/layout.rst, doc/core.png). Its configuration (signoff/core.toml) ended SIGNOFF PASS in the CI run with four
+planted faults caught: a DAC cell of the wrong size and a DAC cell steered with the wrong polarity, both by the
+core's full-scale row, a mirror dummy tied to a live net, by LVS, and the copy branch drawn and netlisted with 36
+fingers, by the balance row. The trimmed DC balance of the core was 0.0127, 0.0013 and 0.0418% at typical, slow and
+fast.
 
 Supply current at full scale, extracted core. The phases come from the pulse bench of the CI run. The idle states
 come from the supply bench run by `signoff sim signoff/stimulator.toml supply` on commit 7699e89, before the phase
-watchdog and the rail discharge, which add under 0.5 nA and nothing while idle with the pump off, about 3 uA from
-VPUMP while the pump runs, and about 4.5 uA during a phase. VDDL draws 0.05 to 0.09 uA in every state.
+watchdog, the rail discharge and the low copy clamps. The first two add under 0.5 nA and nothing while idle with
+the pump off, about 3 uA from VPUMP while the pump runs, and about 4.5 uA during a phase. The clamps' feeds draw
+nothing while the electrodes are shorted and 2 to 3 uA each while their electrode lies near or above VDD. VDDL draws 0.05 to
+0.09 uA in every state.
 
 | State | Typical | Slow | Fast |
 |---|---|---|---|
 | Idle, pump off, shorts on (VDD / VDDL) | 48.9 uA / 0.07 uA | 46.9 uA / 0.05 uA | 51.6 uA / 0.09 uA |
 | Idle, pump on (VDD / VDDL) | 237.9 uA / 0.07 uA | 220.5 uA / 0.05 uA | 258.6 uA / 0.09 uA |
-| Cathodic phase (VDD) | 490 uA | not measured | 514 uA |
-| Gap (VDD) | 257 uA | not measured | 278 uA |
-| Anodic phase (VDD) | 543 uA | not measured | 567 uA |
+| Cathodic phase (VDD) | 494 uA | 471 uA | 520 uA |
+| Gap (VDD) | 261 uA | 242 uA | 284 uA |
+| Anodic phase (VDD) | 543 uA | 523 uA | 567 uA |
 
 An implant idles more than 99% of the time, so the idle current with the pump off sets the average drain. Most of
 it is the DAC's full-scale cells, which stay on into the sink mirror's input, and the reference side. The midrail
@@ -94,20 +89,18 @@ divider and the VDDF feed add about 10 uA while VPUMP is up, and the VDDL detect
 is later work.
 
 CPU seconds of each bench and corner in the CI run (retries, the runs repeated after a time step too small, in
-parentheses). For most of the run the machine carried more runnable processes than cores (checking runs of the
-later changes ran beside it), and the startup bench at typical took 1,506 s here against 764 s alone, so these
-figures are about twice the CPU of a quiet machine.
+parentheses). Both configurations ran at once, and the stress bench ran three decks at a time.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| pulse | 986 (0) | stopped at its 90-minute limit | 953 (0) |
-| compliance | 579 (0) | 3,605 (0) | 449 (1) |
-| stress, six decks three at a time | 1,294 (0) | 8,323 (0) | 1,660 (1) |
-| startup | 1,506 (0) | stopped at its 75-minute limit | 1,506 (0) |
-| power_down | 169 (0) | 1,055 (0) | 427 (1) |
-| clock_loss | 388 (0) | stopped at its 30-minute limit | 1,255 (0) |
-| core (signoff/core.toml) | 51 (0) | 125 (1) | 95 (2) |
-| mismatch, 20 seeds | | 7,744 in all (32 retries) | |
+| pulse | 803 (0) | 811 (0) | 775 (0) |
+| compliance | 415 (0) | 399 (0) | 296 (1) |
+| stress, seven decks | 1,076 (0) | 1,104 (0) | 1,188 (2) |
+| startup | 683 (0) | 665 (0) | 1,934 (0) |
+| power_down | 84 (0) | 87 (0) | 85 (0) |
+| clock_loss | 169 (0) | 172 (0) | 634 (0) |
+| core (signoff/core.toml) | 41 (0) | 40 (0) | 43 (1) |
+| mismatch, 20 seeds | | 1,874 in all (40 retries) | |
 
 The trim that each balance-based bench runs first is now one staircase run, in which TRIM steps through all sixteen
 codes in the cathodic phase, in place of a bisection of five to six runs. The core bench at typical took 25 s with it
