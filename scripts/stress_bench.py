@@ -27,7 +27,7 @@ STATES = (  # name, length in us, pins high
     ("idle_after", 1.5, ("we_low", "ce_low")),
 )
 # a whole pulse in the sequencer's order under a free-running wave of 1 us levels. a low level that long lets the
-# load pull VPUMP below VDD in the cathodic phase, so CE climbs back through VDD at the pace of the rail
+# load pull VPUMP and CE down to near VDD in the cathodic phase, where the CE low copy has no device holding it
 PULSE_STATES = (
     ("idle_pump_off", 3.0, ("we_low", "ce_low")),
     ("lead", 3.0, ("pump_en", "we_low", "ce_low")),
