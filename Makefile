@@ -3,7 +3,11 @@ CONFIG := signoff/stimulator.toml
 SEQUENCER := build/sequencer_cosim.vvp
 # phases of 4 us and a gap of 2 us, for the stress and startup benches, whose figures do not come from the phase charge
 SEQUENCER_BRIEF := build/sequencer_brief.vvp
+# The kit's cell library writes each cell's code to <temporary folder>/<cell>_pre.py while KLayout starts and then
+# deletes it, so two KLayout runs at once (the fault builds run side by side) delete each other's files; each run
+# gets a temporary folder of its own
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT_ALONE = tmp=$$(mktemp -d) && status=0 && { TMPDIR=$$tmp $(KLAYOUT) $(1) || status=$$?; } && rm -rf $$tmp && exit $$status
 
 .PHONY: all setup test pulse signoff trim crossings layout picture clean
 
@@ -19,7 +23,7 @@ $(SEQUENCER_BRIEF): rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 build/core.gds: layout/core.py
 	mkdir -p build
-	$(KLAYOUT) -r layout/core.py
+	$(call KLAYOUT_ALONE,-r layout/core.py)
 
 # Magic extracts every finger as a device of its own; joined again as the schematic writes them, the core simulates
 # with 162 MOS in place of 819
@@ -33,7 +37,7 @@ layout: build/core.gds
 
 # the picture in doc/ is committed, so it is only redrawn on request
 picture: build/core.gds
-	$(KLAYOUT) -r layout/picture.py
+	$(call KLAYOUT_ALONE,-r layout/picture.py)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy

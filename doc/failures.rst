@@ -492,3 +492,11 @@ Matrix fill-in at slow
   took 233 and 202 s. Every configuration now runs with KLU (the option klu beside gear and 1e-3). The same balance
   run then took 23 s with the same time points and iterations, and the stress bench at slow 1,253 s of CPU against
   8,323 s in the CI run on commit 3690ce2.
+
+Fault builds deleting each other's kit files
+  The CI system's run on commit 5d4a434 failed after 69 minutes, because the build of the copy-branch fault stopped
+  in KLayout with /tmp/rfcmim_code_pre.py missing. The kit's cell library writes each cell's code to a file of that
+  name in the temporary folder as KLayout starts and deletes it after loading, and the two fault builds that draw
+  the core ran side by side, so one deleted the other's file. Four copies of the core drawn at once, ten times over,
+  failed once in 40 runs. Each KLayout run of the Makefile now has a temporary folder of its own, and the same test
+  gave no failure in 40 runs.
