@@ -34,9 +34,9 @@ with nothing else running, with the core drawn and extracted (Magic, capacitance
 under 1 fF moved to ground) and every other block on schematic transistors with estimated wire loads. The run ended
 with exit status 0 after 51 minutes. Its tests passed, signoff/core.toml ended SIGNOFF PASS, and
 signoff/stimulator.toml ended SIGNOFF OPEN, because only the rows of the model, the sequencer bench and the
-sequencer flow failed, all on the list of open items. Its spec stage took 3,071 s. The same run on a fresh clone of
-commit 80bca36, which changes only documents and a comment, with CI=true, gave every figure below unchanged and
-ended with exit status 0 after 53 minutes.
+sequencer flow failed, all on the list of open items. Its spec stage took 3,071 s. The same run with CI=true on fresh
+clones of commit 80bca36, which changes only documents and a comment, and of commit 498fa25, which changes only how
+the Makefile starts KLayout, gave every figure below unchanged and ended with exit status 0 after 53 and 56 minutes.
 
 | Row | Limit | Typical | Slow | Fast | Schematic, cdf3cfb (typ / slow / fast) |
 |---|---|---|---|---|---|
