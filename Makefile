@@ -3,11 +3,10 @@ CONFIG := signoff/stimulator.toml
 SEQUENCER := build/sequencer_cosim.vvp
 # phases of 4 us and a gap of 2 us, for the stress and startup benches, whose figures do not come from the phase charge
 SEQUENCER_BRIEF := build/sequencer_brief.vvp
-# The kit's cell library writes each cell's code to <temporary folder>/<cell>_pre.py while KLayout starts and then
-# deletes it, so two KLayout runs at once (the fault builds run side by side) delete each other's files; each run
-# gets a temporary folder of its own
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-KLAYOUT_ALONE = tmp=$$(mktemp -d) && status=0 && { TMPDIR=$$tmp $(KLAYOUT) $(1) || status=$$?; } && rm -rf $$tmp && exit $$status
+# The kit's cell library writes each cell's code to <temporary folder>/<cell>_pre.py as KLayout starts and deletes
+# it after loading, so KLayout runs in two copies of the project at once (the fault builds) would delete each other's
+# files; each copy keeps them under its own build folder
+KLAYOUT := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all setup test pulse signoff trim crossings layout picture clean
 
@@ -23,7 +22,7 @@ $(SEQUENCER_BRIEF): rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 build/core.gds: layout/core.py
 	mkdir -p build
-	$(call KLAYOUT_ALONE,-r layout/core.py)
+	$(KLAYOUT) -r layout/core.py
 
 # Magic extracts every finger as a device of its own; joined again as the schematic writes them, the core simulates
 # with 162 MOS in place of 819
@@ -37,7 +36,7 @@ layout: build/core.gds
 
 # the picture in doc/ is committed, so it is only redrawn on request
 picture: build/core.gds
-	$(call KLAYOUT_ALONE,-r layout/picture.py)
+	$(KLAYOUT) -r layout/picture.py
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy

@@ -498,5 +498,5 @@ Fault builds deleting each other's kit files
   in KLayout with /tmp/rfcmim_code_pre.py missing. The kit's cell library writes each cell's code to a file of that
   name in the temporary folder as KLayout starts and deletes it after loading, and the two fault builds that draw
   the core ran side by side, so one deleted the other's file. Four copies of the core drawn at once, ten times over,
-  failed once in 40 runs. Each KLayout run of the Makefile now has a temporary folder of its own, and the same test
-  gave no failure in 40 runs.
+  failed once in 40 runs. Each copy of the project now gives KLayout a temporary folder under its own build folder,
+  and the same test gave no failure in 40 runs.
