@@ -35,8 +35,10 @@ under 1 fF moved to ground) and every other block on schematic transistors with 
 with exit status 0 after 51 minutes. Its tests passed, signoff/core.toml ended SIGNOFF PASS, and
 signoff/stimulator.toml ended SIGNOFF OPEN, because only the rows of the model, the sequencer bench and the
 sequencer flow failed, all on the list of open items. Its spec stage took 3,071 s. The same run with CI=true on fresh
-clones of commit 80bca36, which changes only documents and a comment, and of commit 498fa25, which changes only how
-the Makefile starts KLayout, gave every figure below unchanged and ended with exit status 0 after 53 and 56 minutes.
+clones of commit 80bca36, which changes only documents and a comment, and of commits 498fa25 and 90bdad1, which
+change only the temporary folder the Makefile gives KLayout, gave every figure below unchanged and ended with exit
+status 0 after 53, 56 and 72 minutes. In the run on 90bdad1 every bench took 15 to 55% more CPU than in the run on
+955c7a7 for the same time points, and the startup run at fast, the last to finish, took 2,957 s against 1,934 s.
 
 | Row | Limit | Typical | Slow | Fast | Schematic, cdf3cfb (typ / slow / fast) |
 |---|---|---|---|---|---|
