@@ -37,7 +37,7 @@ signoff/stimulator.toml ended SIGNOFF OPEN, because only the rows of the model, 
 sequencer flow failed, all on the list of open items. Its spec stage took 3,071 s. The same run with CI=true on fresh
 clones of commit 80bca36, which changes only documents and a comment, and of commits 498fa25 and 90bdad1, which
 change only the temporary folder the Makefile gives KLayout, gave every figure below unchanged and ended with exit
-status 0 after 53, 56 and 72 minutes. In the run on 90bdad1 every bench took 15 to 55% more CPU than in the run on
+status 0 after 53, 56 and 72 minutes. In the run on 90bdad1 every bench took 13 to 53% more CPU than in the run on
 955c7a7 for the same time points, and the startup run at fast, the last to finish, took 2,957 s against 1,934 s.
 
 | Row | Limit | Typical | Slow | Fast | Schematic, cdf3cfb (typ / slow / fast) |
